@@ -1,0 +1,36 @@
+* dowref linereg: IOUT change as AVDD steps from 1.14 to 1.32 V, IOUT at 0.55 V
+* The bench sets the analog rail itself: a ramp to 1.14 V starts the loop, then AVDD
+* steps to 1.32 V at 50 us. Both currents are averaged once settled; a dead or moving
+* loop prints no figure.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.include analog/dowref.spice
+Va   avdd   0 pwl(0 0 10u 1.14 50u 1.14 51u 1.32)
+Vd   dvdd   0 pwl(0 0 10u {dvdd})
+Vpd  pd_d   0 0
+Vts  tsel_d 0 0
+Vfs  fs_d   0 0
+Vio  iout   0 0.55
+Vat  atest  0 0.55
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+.control
+save i(Vio)
+tran 20n 100u
+meas tran ilo avg i(Vio) from=40u to=50u
+meas tran ilo0 avg i(Vio) from=30u to=40u
+meas tran ihi avg i(Vio) from=90u to=100u
+meas tran ihi0 avg i(Vio) from=80u to=90u
+let dlo = abs(ilo - ilo0) / abs(ilo)
+let dhi = abs(ihi - ihi0) / abs(ihi)
+if (ilo > 1e-6) and (ihi > 1e-6) and (dlo < 0.001) and (dhi < 0.001)
+  let diout_pct = abs(ihi - ilo) / ilo * 100
+  let ilo_ua = ilo * 1e6
+  let ihi_ua = ihi * 1e6
+  echo "diout_pct = $&diout_pct"
+  echo "iout_114_ua = $&ilo_ua"
+  echo "iout_132_ua = $&ihi_ua"
+else
+  echo "loop dead or not settled: ilo = $&ilo, ihi = $&ihi (no figure)"
+end
+.endc
+.end

@@ -1,0 +1,66 @@
+* dowref loop: phase margin of the mirror loop through the error amplifier, broken
+* at PG between the amplifier's output (x) and the mirror gates (y), by Tian's
+* method (voltage and current injection, "Striving for small-signal stability",
+* IEEE Circuits and Devices Magazine, 2001): exact with no low-impedance node at the
+* break. The leaf cells are wired as in analog/dowref.spice. The operating point's
+* Iout is printed beside a transient's; if they differ by more than 2 % the
+* operating point is a false solution and no figure is printed.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+Va   avdd   0 dc {vdd} pwl(0 0 10u {vdd})
+Vd   dvdd   0 dc {dvdd} pwl(0 0 10u {dvdd})
+Vpd  pd_d   0 0
+Vts  tsel_d 0 0
+Vfs  fs_d   0 0
+Vio  iout   0 0.55
+Vat  atest  0 0.55
+Xctl   avdd dvdd 0 pd_d tsel_d fs_d pd pdb ten tenb fs fsb dowref_ctl
+Xcore  avdd 0 pg d1 vb1 vb2 nt nr ve dowref_core
+Xbias  avdd 0 vb2 nt nr nb ve pd pdb fs fsb dowref_bias
+Xamp   avdd 0 d1 vb2 pgx nb pd pdb fsb dowref_amp
+Xstart avdd 0 pg vb1 pd pdb fs fsb dowref_start
+Xout   avdd 0 pg iout atest ten tenb pd pdb dowref_out
+* the break: Vi in series from the amplifier's output pgx to the gates pg, Ii into pgx
+Vi pgx pg dc 0 ac 1
+Ii 0 pgx dc 0 ac 0
+.control
+save i(Vio) v(pgx) i(Vi)
+op
+let iop = i(Vio)
+set iop_s = "$&iop"
+ac dec 40 100 1g
+let vx1 = v(pgx)
+let ix1 = i(Vi)
+alter Vi ac = 0
+alter Ii ac = 1
+ac dec 40 100 1g
+let lg = -1/(1-1/(2*(ac1.ix1*v(pgx)-ac1.vx1*i(Vi))+ac1.vx1+i(Vi)))
+let lg_db = db(lg)
+let lg_ph = 180/pi*cph(lg)
+meas ac lg0_db find lg_db at=100
+meas ac fc when lg_db=0 fall=1
+meas ac phc find lg_ph when lg_db=0 fall=1
+let pm = 180 + phc
+* the phase at low frequency must be near 0 (negative feedback); else say so
+meas ac ph0 find lg_ph at=100
+set pm_s = "$&pm"
+set fc_s = "$&fc"
+set lg0_s = "$&lg0_db"
+set ph0_s = "$&ph0"
+tran 20n 80u
+meas tran itr avg i(Vio) from=70u to=80u
+let iop_ua = $iop_s * 1e6
+let itr_ua = itr * 1e6
+echo "iout_op_ua = $&iop_ua"
+echo "iout_tran_ua = $&itr_ua"
+echo "loop_dc_gain_db = $lg0_s"
+echo "loop_phase_low_deg = $ph0_s"
+echo "crossover_hz = $fc_s"
+let dev = abs($iop_s - itr) / itr
+if (itr > 1e-6) and (dev < 0.02)
+  echo "pm_deg = $pm_s"
+else
+  echo "operating point differs from the transient (no figure)"
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+* dowref pd: analog-rail current in power-down, from a transient
+* AVDD and DVDD ramp up together with PD_D high (the controller in mode 01); the
+* AVDD current is averaged over the last 20 us of 100 us, once the gate and
+* junction charges have settled. IOUT and ATEST are held at 0.55 V.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.include analog/dowref.spice
+Va   avdd   0 pwl(0 0 10u {vdd})
+Vd   dvdd   0 pwl(0 0 10u {dvdd})
+Vpd  pd_d   0 pwl(0 0 10u {dvdd})
+Vts  tsel_d 0 0
+Vfs  fs_d   0 0
+Vio  iout   0 0.55
+Vat  atest  0 0.55
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+.control
+save i(Va) i(Vio)
+tran 50n 100u
+meas tran ia avg i(Va) from=80u to=100u
+meas tran iio avg i(Vio) from=80u to=100u
+let ipd_na = -ia * 1e9
+let iout_pd_na = iio * 1e9
+echo "ipd_na = $&ipd_na"
+echo "iout_in_pd_na = $&iout_pd_na"
+.endc
+.end

@@ -1,0 +1,41 @@
+* dowref startup: time from AVDD passing 1.14 V until IOUT stays within 5 % of its
+* final value. AVDD ramps from 0 to the corner's supply in tramp (1 us and 100 us by
+* the row); DVDD is held at 0 all through (design review R6: the DVDD sense holds the
+* level shifters in normal mode). The final value is the average over the last 10 us
+* of a 60 us hold after the ramp. A loop that never comes within 5 % prints no figure.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.include analog/dowref.spice
+.csparam tend = {tramp + 60u}
+.csparam tfin = {tramp + 50u}
+Va   avdd   0 pwl(0 0 {tramp} {vdd})
+Vd   dvdd   0 0
+Vpd  pd_d   0 0
+Vts  tsel_d 0 0
+Vfs  fs_d   0 0
+Vio  iout   0 0.55
+Vat  atest  0 0.55
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+.control
+save i(Vio) v(avdd)
+tran 10n $&tend
+meas tran ifin avg i(Vio) from=$&tfin to=$&tend
+meas tran t114 when v(avdd)=1.1399 rise=1
+let err = abs(i(Vio) - ifin) - 0.05 * abs(ifin)
+* err > 0: outside the 5 % band. The last time it leaves the band downwards is the
+* settling instant; if it never was outside after t114, it settled before.
+meas tran tout when err=0 fall=last
+if (ifin > 1e-6)
+  let ts = tout - t114
+  if ts < 0
+    let ts = 0
+  end
+  let tsettle_us = ts * 1e6
+  let ifin_ua = ifin * 1e6
+  echo "tsettle_us = $&tsettle_us"
+  echo "ifinal_ua = $&ifin_ua"
+else
+  echo "loop dead: ifin = $&ifin (no figure)"
+end
+.endc
+.end

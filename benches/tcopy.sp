@@ -1,0 +1,33 @@
+* dowref tcopy: the ATEST copy against IOUT, route mode (TSEL_D high), IOUT at
+* 0.55 V and ATEST at vatest (0.4 and 0.7 V by the row). A dead or moving loop
+* prints no figure.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.include analog/dowref.spice
+Va   avdd   0 pwl(0 0 10u {vdd})
+Vd   dvdd   0 pwl(0 0 10u {dvdd})
+Vpd  pd_d   0 0
+Vts  tsel_d 0 pwl(0 0 10u {dvdd})
+Vfs  fs_d   0 0
+Vio  iout   0 0.55
+Vat  atest  0 {vatest}
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+.control
+save i(Vio) i(Vat)
+tran 20n 80u
+meas tran io avg i(Vio) from=70u to=80u
+meas tran io0 avg i(Vio) from=60u to=70u
+meas tran iat avg i(Vat) from=70u to=80u
+let drift = abs(io - io0) / abs(io)
+if (io > 1e-6) and (drift < 0.002)
+  let err_pct = abs(iat - io) / io * 100
+  let iat_ua = iat * 1e6
+  let io_ua = io * 1e6
+  echo "err_pct = $&err_pct"
+  echo "iatest_ua = $&iat_ua"
+  echo "iout_ua = $&io_ua"
+else
+  echo "loop dead or not settled: io = $&io (no figure)"
+end
+.endc
+.end

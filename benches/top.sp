@@ -1,0 +1,133 @@
+* dowref top: the whole circuit with the test controller (RTL through d_cosim)
+* AVDD ramps 0 to the corner's supply in 10 us; DVDD follows from 20 to 25 us (review
+* R6); RST_N is low until 40 us. Stimulus tests/cases/top_stim.vec (made by
+* tests/cases/gen_top_stim.py): a wrong key at 50 us, then the key with modes 01
+* (load at 73.5 us), 10 (103.5), 11 (143.5), 10 (173.5), 00 (213.5). IOUT and ATEST
+* are held at 0.55 V. mode_errors counts the wrong responses at functional
+* thresholds:
+*   normal, 48 us: IOUT 6.5 to 14 uA, ATEST off (< 0.5 uA); that IOUT is Inorm
+*   after the wrong key, 68 us: IOUT within 2 % of Inorm, ATEST off
+*   01, 95 us: AVDD current below 1 uA
+*   10, 135 us (a restart from power-down): IOUT 6.5 to 14 uA, ATEST within 10 %
+*   11, 165 us: IOUT and ATEST (the live copy: tsel stands with fs) below 0.5 uA
+*   10, 193.5 us (20 us after the load): IOUT within 5 % of Inorm, ATEST within 10 %
+*   00, 235 us: IOUT within 5 % of Inorm, ATEST off
+* Each judged current is printed. A failed measure voids the run (no figure).
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.include analog/dowref.spice
+Va   avdd  0 pwl(0 0 10u {vdd})
+Vd   dvdd  0 pwl(0 0 20u 0 25u {dvdd})
+Vio  iout  0 0.55
+Vat  atest 0 0.55
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+* controller: Icarus runs the RTL; d_cosim puts the first node of a vector on the
+* port's MSB, so din = {rst_n, tdi, tck} and dout = {fs, tsel, pd}
+.model tmode d_cosim simulation="ivlng" sim_args=["$ROOT/build/dowref_tmode.vvp"]
+.model stim  d_source input_file="$ROOT/tests/cases/top_stim.vec"
+.model d2a   dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+astim [rst_n tdi tck] stim
+adut  [rst_n tdi tck] [fs tsel pd] tmode
+ad2a  [fs tsel pd] [fsn tseln pdn] d2a
+* the flip-flops' outputs swing on DVDD
+Bfs  fs_d   0 v = v(fsn) * v(dvdd)
+Bts  tsel_d 0 v = v(tseln) * v(dvdd)
+Bpd  pd_d   0 v = v(pdn) * v(dvdd)
+.control
+save i(Va) i(Vio) i(Vat) v(fs_d) v(tsel_d) v(pd_d)
+tran 20n 240u
+meas tran io_n  avg i(Vio) from=46u  to=49u
+meas tran ia_n  avg i(Vat) from=46u  to=49u
+meas tran io_w  avg i(Vio) from=66u  to=69u
+meas tran ia_w  avg i(Vat) from=66u  to=69u
+meas tran idd_p avg i(Va)  from=92u  to=98u
+meas tran io_r  avg i(Vio) from=132u to=135u
+meas tran ia_r  avg i(Vat) from=132u to=135u
+meas tran io_f  avg i(Vio) from=162u to=165u
+meas tran ia_f  avg i(Vat) from=162u to=165u
+meas tran io_s  find i(Vio) at=193.5u
+meas tran ia_s  find i(Vat) at=193.5u
+meas tran io_0  avg i(Vio) from=232u to=235u
+meas tran ia_0  avg i(Vat) from=232u to=235u
+let ne = 0
+if (io_n < 6.5e-6) or (io_n > 14e-6)
+  echo "normal: IOUT out of 6.5 to 14 uA"
+  let ne = ne + 1
+end
+if abs(ia_n) > 0.5e-6
+  echo "normal: ATEST on"
+  let ne = ne + 1
+end
+if abs(io_w - io_n) > 0.02 * io_n
+  echo "wrong key: IOUT moved"
+  let ne = ne + 1
+end
+if abs(ia_w) > 0.5e-6
+  echo "wrong key: ATEST on"
+  let ne = ne + 1
+end
+if -idd_p > 1e-6
+  echo "mode 01: AVDD current not below 1 uA"
+  let ne = ne + 1
+end
+if (io_r < 6.5e-6) or (io_r > 14e-6)
+  echo "mode 10: IOUT out of 6.5 to 14 uA"
+  let ne = ne + 1
+end
+if abs(ia_r - io_r) > 0.1 * io_r
+  echo "mode 10: ATEST not within 10 % of IOUT"
+  let ne = ne + 1
+end
+if abs(io_f) > 0.5e-6
+  echo "mode 11: IOUT not below 0.5 uA"
+  let ne = ne + 1
+end
+if abs(ia_f) > 0.5e-6
+  echo "mode 11: ATEST not below 0.5 uA (the loop was not held dead)"
+  let ne = ne + 1
+end
+if abs(io_s - io_n) > 0.05 * io_n
+  echo "restart after 11: IOUT not within 5 % of Inorm 20 us after the load of 10"
+  let ne = ne + 1
+end
+if abs(ia_s - io_s) > 0.1 * io_s
+  echo "restart after 11: ATEST not within 10 % of IOUT"
+  let ne = ne + 1
+end
+if abs(io_0 - io_n) > 0.05 * io_n
+  echo "mode 00: IOUT not within 5 % of Inorm"
+  let ne = ne + 1
+end
+if abs(ia_0) > 0.5e-6
+  echo "mode 00: ATEST on"
+  let ne = ne + 1
+end
+let v1 = io_n * 1e6
+let v2 = ia_n * 1e6
+let v3 = io_w * 1e6
+let v4 = ia_w * 1e6
+let v5 = -idd_p * 1e9
+let v6 = io_r * 1e6
+let v7 = ia_r * 1e6
+let v8 = io_f * 1e9
+let v9 = ia_f * 1e9
+let v10 = io_s * 1e6
+let v11 = ia_s * 1e6
+let v12 = io_0 * 1e6
+let v13 = ia_0 * 1e6
+echo "normal_iout_ua = $&v1"
+echo "normal_iatest_ua = $&v2"
+echo "wrongkey_iout_ua = $&v3"
+echo "wrongkey_iatest_ua = $&v4"
+echo "pd_iavdd_na = $&v5"
+echo "route_iout_ua = $&v6"
+echo "route_iatest_ua = $&v7"
+echo "fs_iout_na = $&v8"
+echo "fs_iatest_na = $&v9"
+echo "restart_iout_ua = $&v10"
+echo "restart_iatest_ua = $&v11"
+echo "normal2_iout_ua = $&v12"
+echo "normal2_iatest_ua = $&v13"
+echo "mode_errors = $&ne"
+.endc
+.end
