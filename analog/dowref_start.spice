@@ -1,24 +1,37 @@
 * dowref_start: start-up of the self-biased loop. A small PMOS copy on PG (MS)
-* against a long NMOS sink (XMLa-d) is the all-MOS divider that sets the threshold: with
-* the loop dead, MS gives leakage only, node S sits low, KS goes high and MK pulls PG
-* down; once MS gives more than the sink can take (a loop current of about 1 uA)
-* S rises and the kick lets go. Blocked in PD and FS; FS and PD also ground VB1.
+* against a long NMOS sink (XMLa-d) is the all-MOS divider that sets the threshold:
+* with the loop dead, MS gives leakage only and node S sits low; the NOR gives KS high
+* and MK pulls PG down. Once MS gives more than the sink can take (a loop current of
+* about 1 uA) S rises and the kick lets go. PD or FS hold KS low (the kick is blocked)
+* and turn the sink off; PD or FS also ground VB1, so that every restart begins from
+* the same dead state.
 .subckt dowref_start VDD VSS PG VB1 PD PDB FS FSB
 * sense copy 10u/8u: a quarter of a mirror unit, about 2.5 uA running
 XMS  s   PG  VDD VDD sg13_lv_pmos w=10u l=8u
-* sink: four 0.15u/15u in series, gates on VDD (W/L = 1/400): a few hundred nA, the
-* threshold and the static current after start; holds S low when PG is at VDD
-XMLa s   VDD l1  VSS sg13_lv_nmos w=0.15u l=15u
-XMLb l1  VDD l2  VSS sg13_lv_nmos w=0.15u l=15u
-XMLc l2  VDD l3  VSS sg13_lv_nmos w=0.15u l=15u
-XMLd l3  VDD VSS VSS sg13_lv_nmos w=0.15u l=15u
-* inverter S to KS, minimum devices; S sits at a rail when settled, no static current
-XIP  ks  s   VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XIN  ks  s   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* kick 2u/0.5u, in series with the PDB and FSB blocks
-XMK  PG  ks  k1  VSS sg13_lv_nmos w=2u l=0.5u
-XKP  k1  PDB k2  VSS sg13_lv_nmos w=2u l=0.13u
-XKF  k2  FSB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* sink: four 0.15u/15u in series, gates on PDB (W/L = 1/400): a few hundred nA, the
+* threshold and the static current after start. Gates on PDB, not VDD: their 9 um2
+* of thin oxide leak about 80 nA at ff, 125 C, 1.32 V, which power-down must not pay.
+XMLa s   PDB l1  VSS sg13_lv_nmos w=0.15u l=15u
+XMLb l1  PDB l2  VSS sg13_lv_nmos w=0.15u l=15u
+XMLc l2  PDB l3  VSS sg13_lv_nmos w=0.15u l=15u
+XMLd l3  PDB VSS VSS sg13_lv_nmos w=0.15u l=15u
+* S held low in power-down (the sink is off then), so no gate input floats.
+* Off NMOS here are of minimum length: the kit's NMOS threshold falls with length
+* (halo implants), and a 2u/0.5u device leaked 97 nA at ff, 125 C, 1.32 V.
+XSPD s   PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* KS = NOR(S, PD, FS). PMOS stack 1u/0.13u: strong enough to lift the kick's gates in
+* a few ns; NMOS 0.3u/0.13u, minimum leakage when off
+XNP1 ks  s   n1  VDD sg13_lv_pmos w=1u l=0.13u
+XNP2 n1  PD  n2  VDD sg13_lv_pmos w=1u l=0.13u
+XNP3 n2  FS  VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNN1 ks  s   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNN2 ks  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNN3 ks  FS  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* kick: two 1u/0.13u in series, both on KS: about 20 uA at first, which pulls the
+* 20 pF of mirror gates on PG down at about 1 V/us; when off (KS at 0, PG at VDD in
+* PD and FS) the stack keeps the leakage from PG to about a nA
+XMK1 PG  ks  k1  VSS sg13_lv_nmos w=1u l=0.13u
+XMK2 k1  ks  VSS VSS sg13_lv_nmos w=1u l=0.13u
 * VB1 grounded in PD and FS
 XV1P VB1 PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XV1F VB1 FS VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -1,11 +1,11 @@
 * dowref linereg: IOUT change as AVDD steps from 1.14 to 1.32 V, IOUT at 0.55 V
-* The bench sets the analog rail itself: a ramp to 1.14 V starts the loop, then AVDD
-* steps to 1.32 V at 50 us. Both currents are averaged once settled; a dead or moving
+* The bench sets the analog rail itself: a 10 us ramp to 1.14 V starts the loop, then AVDD
+* steps to 1.32 V at 80 us. Both currents are averaged once settled; a dead or moving
 * loop prints no figure.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include analog/dowref.spice
-Va   avdd   0 pwl(0 0 10u 1.14 50u 1.14 51u 1.32)
+Va   avdd   0 pwl(0 0 10u 1.14 80u 1.14 81u 1.32)
 Vd   dvdd   0 pwl(0 0 10u {dvdd})
 Vpd  pd_d   0 0
 Vts  tsel_d 0 0
@@ -15,11 +15,11 @@ Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .control
 save i(Vio)
-tran 20n 100u
-meas tran ilo avg i(Vio) from=40u to=50u
-meas tran ilo0 avg i(Vio) from=30u to=40u
-meas tran ihi avg i(Vio) from=90u to=100u
-meas tran ihi0 avg i(Vio) from=80u to=90u
+tran 20n 130u
+meas tran ilo avg i(Vio) from=70u to=80u
+meas tran ilo0 avg i(Vio) from=60u to=70u
+meas tran ihi avg i(Vio) from=120u to=130u
+meas tran ihi0 avg i(Vio) from=110u to=120u
 let dlo = abs(ilo - ilo0) / abs(ilo)
 let dhi = abs(ihi - ihi0) / abs(ihi)
 if (ilo > 1e-6) and (ihi > 1e-6) and (dlo < 0.001) and (dhi < 0.001)
