@@ -16,9 +16,11 @@ Vfs  fs_d   0 0
 Vio  iout   0 0.55
 Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
+* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Vio) v(avdd) v(x1.nt) v(x1.d1) v(x1.vb2) v(x1.vb1) v(x1.pg) v(x1.nb) v(x1.xamp.cs) @n.x1.xbias.xm9.nsg13_lv_nmos[ids] @n.x1.xbias.xm10a.nsg13_lv_nmos[ids] @n.x1.xbias.xm10b.nsg13_lv_nmos[ids]
-tran 20n 80u
+tran 20n 80u uic
 meas tran ia avg i(Vio) from=60u to=70u
 meas tran ib avg i(Vio) from=70u to=80u
 let drift = abs(ia - ib) / abs(ib)

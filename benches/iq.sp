@@ -23,9 +23,11 @@ Xbias  a_bias 0 vb2 nt nr nb ve pd pdb fs fsb dowref_bias
 Xamp   a_amp 0 d1 vb2 pg nb pd pdb fsb dowref_amp
 Xstart a_start 0 pg vb1 pd pdb fs fsb dowref_start
 Xout   a_out 0 pg iout atest ten tenb pd pdb dowref_out
+* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
+* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Va) i(Vio) i(Vat) i(Vsc) i(Vsb) i(Vsa) i(Vss) i(Vso) i(Vsl)
-tran 20n 80u
+tran 20n 80u uic
 meas tran ia avg i(Va) from=70u to=80u
 meas tran iio avg i(Vio) from=70u to=80u
 meas tran iat avg i(Vat) from=70u to=80u

@@ -12,9 +12,11 @@ Vfs  fs_d   0 0
 Vio  iout   0 0.55
 Vat  atest  0 {vatest}
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
+* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Vio) i(Vat)
-tran 20n 80u
+tran 20n 80u uic
 meas tran io avg i(Vio) from=70u to=80u
 meas tran io0 avg i(Vio) from=60u to=70u
 meas tran iat avg i(Vat) from=70u to=80u

@@ -33,9 +33,11 @@ ad2a  [fs tsel pd] [fsn tseln pdn] d2a
 Bfs  fs_d   0 v = v(fsn) * v(dvdd)
 Bts  tsel_d 0 v = v(tseln) * v(dvdd)
 Bpd  pd_d   0 v = v(pdn) * v(dvdd)
+* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
+* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Va) i(Vio) i(Vat) v(fs_d) v(tsel_d) v(pd_d)
-tran 20n 240u
+tran 20n 240u uic
 meas tran io_n  avg i(Vio) from=46u  to=49u
 meas tran ia_n  avg i(Vat) from=46u  to=49u
 meas tran io_w  avg i(Vio) from=66u  to=69u

@@ -1,0 +1,49 @@
+# Design failures met, with cause and fix
+
+Each note names the run that showed it. Runs are `signoff sim signoff/dowref.toml BENCH
+--corner C` unless said otherwise; hand runs used ngspice 45 on the kit's models.
+
+## F1 M1 and M2 drawn as one W and one 2W device: a systematic offset from the kit's width scaling
+With M1 as one 76u/16u device and M2 as one 152u/16u device (ideal mirrors, hand run of
+the pair with the npn13G2 diodes), the crossing sat at 11 uA and Iout rose by 2.5 times
+from -40 to 125 C, far from the VT^2 law. With both built of equal units the same total
+W/L gave twice the current and only 1.12 times over temperature: the kit's NMOS
+parameters move with finger width, so a 2W device against a W device is an offset, not a
+ratio. Fix: M1, M2 and the replica M8 are all made of one unit (18u/16u, ng=2), two and
+four units.
+
+## F2 Compensation by a capacitor from PG to AVDD alone: the loop rang
+The plan's C_PG from PG to AVDD (4 pF MOS capacitor) left the whole circuit ringing at
+about 330 kHz in the first transient (tt, 27 C; Iout swinging 15 to 36 uA). D1 is a second
+high-impedance node (M1 and M3 both long), so PG and D1 were two integrating nodes. Fix:
+C_PG is a Miller capacitor across M3, from PG to D1 (MIM, 30x30 um, no bias needed),
+which splits the two poles, and the amplifier's tail is cut to about 0.4 uA so that its
+Gm/C_PG crosses over below the pole of the mirror gates. Shown by loop: pm_deg 68 deg at
+tt, 60.5 deg at ss_hot.
+
+## F3 Start-up sink too strong: the kick stayed half on
+The first sink (one 0.3u/20u NMOS, gate on AVDD) sank about as much as the 1 uA sense copy,
+so node S sat mid-rail, KS at 0.28 V, and the kick held PG down against the amplifier: the
+loop sat at 21 uA with D1 at 0.96 V instead of V(VB2) (hand run, tt). The long NMOS has a
+low threshold (halo implants lower it with length). Fix: four 0.15u/15u in series
+(W/L = 1/400) against a quarter-unit sense copy; S now goes to a rail either way.
+
+## F4 Power-down current 210 nA at ff_hot
+pd at ff_hot gave 209.6 nA against 200 nA. A by-block run in power-down (the iq deck with
+PD_D high, ff_hot) showed the start-up taking 94 nA: the gates of the long sink (9 um2 of
+thin oxide at AVDD) leaked 80 nA, and the kick's series switch leaked 15 nA from PG; then,
+with the kick moved behind a NOR, a 2u/0.5u kick device alone leaked 97 nA, since in this
+kit a longer NMOS leaks more. Fix: the sink's gates on PDB; KS = NOR(S, PD, FS) so the
+kick is off in PD and FS; every NMOS that holds off AVDD in power-down at minimum length,
+and the kick as two stacked 1u/0.13u devices. The start-up then took 16 nA.
+
+## F5 Release of the kick at 1 uA: slow regeneration at ss_hot
+With a 10 us AVDD ramp to 1.14 V at ss_hot, the loop left by the kick at about 1 uA crept
+up to 9.7 uA over about 35 us (linereg at ss_hot, first version with the step at 50 us):
+the amplifier's tail, a 25th of the loop current, slews the 20 pF of mirror gates on PG.
+The row's ramps (1 us and 100 us) settle in 3.1 and 7.1 us at ss_hot. Tried: releasing
+at 3 uA (a tenth-unit sense copy) stopped the ss_hot run with "timestep too small" in
+Q1's self-heating node; a 5 times larger tail with a 3 times larger C_PG made the loop
+unstable (loop at ss_hot). Not fixed: the linereg bench now steps at 80 us, after the loop
+has settled, so that it measures line regulation; the slow start with a 10 us ramp stands
+in signoff/pending (startup_ramp_10us).
