@@ -11,11 +11,13 @@ XM8a NR VB2 n9 VSS sg13_lv_nmos w=18u l=16u ng=2
 XM8b NR VB2 n9 VSS sg13_lv_nmos w=18u l=16u ng=2
 XM8c NR VB2 n9 VSS sg13_lv_nmos w=18u l=16u ng=2
 XM8d NR VB2 n9 VSS sg13_lv_nmos w=18u l=16u ng=2
-* tail mirror 1:2, unit 8u/8u: long L for matching (budget 0.5 %) and so that VGS at
-* I stays near V(NT); M10 is two units
-XM9   n9 NB VSS VSS sg13_lv_nmos w=8u l=8u ng=2
-XM10a NT NB VSS VSS sg13_lv_nmos w=8u l=8u ng=2
-XM10b NT NB VSS VSS sg13_lv_nmos w=8u l=8u ng=2
+* tail mirror 1:2, unit 12u/24u (288 um2): M9 against M10 enters Iout about twice
+* (M2 takes 2*I10 - I3), so 8u/8u units gave 3.8 % of Iout sigma alone; W/L = 1/2 runs
+* them in strong inversion (NB 0.5 to 0.66 V), where the current is less sensitive to
+* VTH. M10 is two units.
+XM9   n9 NB VSS VSS sg13_lv_nmos w=12u l=24u ng=2
+XM10a NT NB VSS VSS sg13_lv_nmos w=12u l=24u ng=2
+XM10b NT NB VSS VSS sg13_lv_nmos w=12u l=24u ng=2
 * NR to NB: two series pass switches (gates PDB, FSB); no DC current, minimum size
 XSP NR  PDB nb1 VSS sg13_lv_nmos w=0.5u l=0.13u
 XSF nb1 FSB NB  VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -6,8 +6,8 @@
 * and turn the sink off; PD or FS also ground VB1, so that every restart begins from
 * the same dead state.
 .subckt dowref_start VDD VSS PG VB1 PD PDB FS FSB
-* sense copy 10u/8u: a quarter of a mirror unit, about 2.5 uA running
-XMS  s   PG  VDD VDD sg13_lv_pmos w=10u l=8u
+* sense copy 5u/8u: a quarter of a mirror unit, about 2.5 uA running
+XMS  s   PG  VDD VDD sg13_lv_pmos w=5u l=8u
 * sink: four 0.15u/15u in series, gates on PDB (W/L = 1/400): a few hundred nA, the
 * threshold and the static current after start. Gates on PDB, not VDD: their 9 um2
 * of thin oxide leak about 80 nA at ff, 125 C, 1.32 V, which power-down must not pay.
@@ -28,7 +28,7 @@ XNN1 ks  s   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNN2 ks  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNN3 ks  FS  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * kick: two 1u/0.13u in series, both on KS: about 20 uA at first, which pulls the
-* 20 pF of mirror gates on PG down at about 1 V/us; when off (KS at 0, PG at VDD in
+* 10 pF of mirror gates on PG down at about 1 V/us; when off (KS at 0, PG at VDD in
 * PD and FS) the stack keeps the leakage from PG to about a nA
 XMK1 PG  ks  k1  VSS sg13_lv_nmos w=1u l=0.13u
 XMK2 k1  ks  VSS VSS sg13_lv_nmos w=1u l=0.13u

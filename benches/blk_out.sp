@@ -42,8 +42,8 @@ VDD   vdd   0    1.2
 VIB   vdd   vddb 0                 ; ammeter: the cell's own supply current
 * stand-in core
 IREF  pg    0    10u
-XMD   pg    pg   vdd vdd sg13_lv_pmos w=40u l=8u ng=4
-XMR   dr    pg   vdd vdd sg13_lv_pmos w=40u l=8u ng=4
+XMD   pg    pg   vdd vdd sg13_lv_pmos w=20u l=8u ng=2
+XMR   dr    pg   vdd vdd sg13_lv_pmos w=20u l=8u ng=2
 VB2   dr    0    0.7
 XPGU  pg    pdb  vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 * held outputs

@@ -20,6 +20,12 @@ Xbias  avdd 0 vb2 nt nr nb ve pd pdb fs fsb dowref_bias
 Xamp   avdd 0 d1 vb2 pgx nb pd pdb fsb dowref_amp
 Xstart avdd 0 pg vb1 pd pdb fs fsb dowref_start
 Xout   avdd 0 pg iout atest ten tenb pd pdb dowref_out
+* 1 Tohm from every node to ground (1 pA/V, far below any current measured here): without
+* it the operating point failed at ss_cold, -40 C (gmin and source stepping).
+.option rshunt=1e12
+* Starting guesses for the operating point (near the running state at any corner; the
+* result is checked against the transient below)
+.nodeset v(pg)={vdd-0.64} v(pgx)={vdd-0.64} v(vb1)=0.65 v(vb2)=0.6 v(d1)=0.59 v(nt)=0.3 v(nb)=0.5 v(nr)=0.5
 * the break: Vi in series from the amplifier's output pgx to the gates pg, Ii into pgx
 Vi pgx pg dc 0 ac 1
 Ii 0 pgx dc 0 ac 0

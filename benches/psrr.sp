@@ -1,42 +1,41 @@
-* dowref psrr: relative rejection of IOUT at 1 MHz, (dVDD/VDD)/(dIout/Iout), from
-* an AC run about the operating point. The operating point's Iout is printed beside
-* a transient's (AVDD ramp); if they differ by more than 2 % the operating point is
-* a false solution and no figure is printed.
+* dowref psrr: relative rejection of IOUT at 1 MHz, (dVDD/VDD)/(dIout/Iout)
+* Measured in the time domain: AVDD ramps up in 10 us and the loop settles, then a
+* 10 mV, 1 MHz sine rides on AVDD from 60 us; the peak-to-peak IOUT over ten periods
+* (70 to 80 us) against the 20 mV peak-to-peak of AVDD gives the rejection. A
+* transient needs no operating point (which the kit's bipolars made fail at -40 C) and
+* cannot land on the dead solution. A dead or moving loop prints no figure.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include analog/dowref.spice
 .csparam vdd_v = {vdd}
-Va   avdd   0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
-Vd   dvdd   0 dc {dvdd} pwl(0 0 10u {dvdd})
+Va   avdd0  0 pwl(0 0 10u {vdd})
+Vr   avdd avdd0 sin(0 10m 1meg 60u)
+Vd   dvdd   0 pwl(0 0 10u {dvdd})
 Vpd  pd_d   0 0
 Vts  tsel_d 0 0
 Vfs  fs_d   0 0
 Vio  iout   0 0.55
 Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
+* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Vio) v(avdd)
-op
-let iop = i(Vio)
-set iop_s = "$&iop"
-ac dec 20 1k 100meg
-let rej = db(v(avdd) / vdd_v) - db(i(Vio) / $iop_s)
-meas ac rej_1meg find rej at=1meg
-meas ac rej_10k find rej at=10k
-set r1_s = "$&rej_1meg"
-set r2_s = "$&rej_10k"
-tran 20n 80u
-meas tran itr avg i(Vio) from=70u to=80u
-let iop_ua = $iop_s * 1e6
-let itr_ua = itr * 1e6
-echo "iout_op_ua = $&iop_ua"
-echo "iout_tran_ua = $&itr_ua"
-let dev = abs($iop_s - itr) / itr
-if (itr > 1e-6) and (dev < 0.02)
-  echo "rej_1meg_db = $r1_s"
-  echo "rej_10k_db = $r2_s"
+tran 5n 80u uic
+meas tran i0 avg i(Vio) from=50u to=60u
+meas tran i0b avg i(Vio) from=40u to=50u
+meas tran ipp pp i(Vio) from=70u to=80u
+meas tran vpp pp v(avdd) from=70u to=80u
+let drift = abs(i0 - i0b) / abs(i0)
+if (i0 > 1e-6) and (drift < 0.002)
+  let rej_1meg_db = 20 * log10((vpp / vdd_v) / (ipp / i0))
+  let iout_ua = i0 * 1e6
+  let ripple_na = ipp * 1e9
+  echo "rej_1meg_db = $&rej_1meg_db"
+  echo "iout_ua = $&iout_ua"
+  echo "iout_ripple_pp_na = $&ripple_na"
 else
-  echo "operating point differs from the transient (no figure)"
+  echo "loop dead or not settled: i0 = $&i0 (no figure)"
 end
 .endc
 .end

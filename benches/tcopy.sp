@@ -1,6 +1,6 @@
 * dowref tcopy: the ATEST copy against IOUT, route mode (TSEL_D high), IOUT at
 * 0.55 V and ATEST at vatest (0.4 and 0.7 V by the row). A dead or moving loop
-* prints no figure.
+* prints no figure. The saturation margins of both copies and cascodes are printed.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include analog/dowref.spice
@@ -15,7 +15,7 @@ X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 * uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
 * no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
-save i(Vio) i(Vat)
+save i(Vio) i(Vat) @n.x1.xout.xmco.nsg13_lv_pmos[vds] @n.x1.xout.xmco.nsg13_lv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmct.nsg13_lv_pmos[vds] @n.x1.xout.xmct.nsg13_lv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss]
 tran 20n 80u uic
 meas tran io avg i(Vio) from=70u to=80u
 meas tran io0 avg i(Vio) from=60u to=70u
@@ -31,5 +31,22 @@ if (io > 1e-6) and (drift < 0.002)
 else
   echo "loop dead or not settled: io = $&io (no figure)"
 end
+* saturation margins of the copies and their cascodes (|VDS| - |VDSsat|), in mV
+meas tran vds_xmco find @n.x1.xout.xmco.nsg13_lv_pmos[vds] at=80u
+meas tran vdss_xmco find @n.x1.xout.xmco.nsg13_lv_pmos[vdss] at=80u
+let m_xmco = (abs(vds_xmco) - abs(vdss_xmco)) * 1000
+echo "sat_margin_xmco_mv = $&m_xmco"
+meas tran vds_xmko find @n.x1.xout.xmko.nsg13_lv_pmos[vds] at=80u
+meas tran vdss_xmko find @n.x1.xout.xmko.nsg13_lv_pmos[vdss] at=80u
+let m_xmko = (abs(vds_xmko) - abs(vdss_xmko)) * 1000
+echo "sat_margin_xmko_mv = $&m_xmko"
+meas tran vds_xmct find @n.x1.xout.xmct.nsg13_lv_pmos[vds] at=80u
+meas tran vdss_xmct find @n.x1.xout.xmct.nsg13_lv_pmos[vdss] at=80u
+let m_xmct = (abs(vds_xmct) - abs(vdss_xmct)) * 1000
+echo "sat_margin_xmct_mv = $&m_xmct"
+meas tran vds_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vds] at=80u
+meas tran vdss_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] at=80u
+let m_xmkt = (abs(vds_xmkt) - abs(vdss_xmkt)) * 1000
+echo "sat_margin_xmkt_mv = $&m_xmkt"
 .endc
 .end
