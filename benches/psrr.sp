@@ -1,5 +1,6 @@
 * dowref psrr: relative rejection of IOUT at 1 MHz, (dVDD/VDD)/(dIout/Iout)
-* Measured in the time domain: AVDD ramps up in 10 us and the loop settles, then a
+* Measured in the time domain: AVDD ramps up in 1 us (a 10 us ramp leaves
+* the ss_hot loop creeping past 60 us, docs/failures.md F5) and the loop settles, then a
 * 10 mV, 1 MHz sine rides on AVDD from 60 us; the peak-to-peak IOUT over ten periods
 * (70 to 80 us) against the 20 mV peak-to-peak of AVDD gives the rejection. A
 * transient needs no operating point (which the kit's bipolars made fail at -40 C) and
@@ -8,9 +9,9 @@
 .lib cornerHBT.lib hbt_typ
 .include analog/dowref.spice
 .csparam vdd_v = {vdd}
-Va   avdd0  0 pwl(0 0 10u {vdd})
+Va   avdd0  0 pwl(0 0 1u {vdd})
 Vr   avdd avdd0 sin(0 10m 1meg 60u)
-Vd   dvdd   0 pwl(0 0 10u {dvdd})
+Vd   dvdd   0 pwl(0 0 1u {dvdd})
 Vpd  pd_d   0 0
 Vts  tsel_d 0 0
 Vfs  fs_d   0 0
