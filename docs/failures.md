@@ -47,3 +47,46 @@ Q1's self-heating node; a 5 times larger tail with a 3 times larger C_PG made th
 unstable (loop at ss_hot). Not fixed: the linereg bench now steps at 80 us, after the loop
 has settled, so that it measures line regulation; the slow start with a 10 us ramp stands
 in signoff/pending (startup_ramp_10us).
+
+## F6 Operating points that did not solve: every deck starts from an AVDD ramp
+The first decks solved an operating point before the transient. At -40 C the kit's
+npn13G2 models stopped it (gmin and source stepping failed at ss_cold), and from the
+all-zero state the transient stalled with "timestep too small" in the bipolars'
+self-heating node. Fix: every transistor deck runs its transient with `uic` from the
+all-zero state, AVDD ramping from 0 V, so no operating point is solved; the npn13G2 are
+instanced with selft=0 (0.4 uW an instance heats it by millikelvins). The loop deck,
+which needs an operating point for its AC run, adds 1 Tohm from each node to ground and
+node guesses near the running state, and prints its operating point's Iout beside a
+transient's so that a false solution shows (run: loop at ss_cold).
+
+## F7 Mismatch sigma 12.6 % against 5 %
+See docs/attempts/mismatch_sigma.md. The kit draws each npn13G2 instance's area with a
+10 % sigma whatever its Nx, so one Q1 instance alone gave about 10 % of Iout sigma.
+Fix: each of the nine array cells is sixteen npn13G2 instances (Q1 sixteen, Q2 128), and
+the tail mirror M9:M10 uses 12u/24u units (288 um2, strong inversion) instead of 8u/8u.
+The mirror unit went from 40u/8u to 20u/8u to halve the gate load on PG, and the output
+copies and their cascode-bias stack were scaled with it. Result 3.96 % (30 samples, tt,
+clean-clone CI of commit abfa32d, 2026-12-24).
+
+## F8 Relative supply rejection at 1 MHz near 0 dB (stretch row, not met)
+psrr gave 0.46 dB at tt and -0.03 dB at ss_hot (row: at least 40 dB; runs: `signoff sim
+signoff/dowref.toml psrr --corner tt` and `--corner ss_hot` of commit f40ec1a). A hand
+copy of the tt run that also saved the internal nodes showed why: with 20 mV peak-to-peak
+on AVDD, PG moves 21.7 mV and D1 22.3 mV, so the mirror's VSG moves 2.55 mV peak-to-peak
+and IOUT 159 nA (1.6 %, the same fraction as AVDD's 1.75 %). At 1 MHz the loop has no gain
+left; PG is held to AVDD only by the mirror gates' capacitance, and C_PG (PG to D1) drags
+it with D1, which rises with AVDD through M3. 40 dB needs PG to follow AVDD to about
+25 uV. Not fixed in this cut: a capacitor from PG to AVDD is the usual cure, but that
+was the compensation that rang in F2, so it needs the loop redone with the extra pole;
+the row is a stretch row, printed and listed in signoff/pending.
+
+## F9 Start-up at ff_hot with a 1 us ramp is the slowest: 17.3 us against 20 us
+startup at ff_hot, 1.32 V, 1 us ramp settled in 17.33 us (clean-clone CI of commit
+abfa32d); tt 5.8 us, ss_cold 4.1 us. A hand copy of that run showed the kick let go at
+about 1.35 us with the loop near 2.3 uA; while the kick still held PG low, D1 had been
+driven to about 1.08 V above VB2, so the amplifier first pushed PG the wrong way until
+about 4.5 us, and then slewed PG with its small tail (about an eighth of I) into the
+mirror gates and C_PG. The row is met; the margin (2.7 us) is the smallest of any timing
+row. Not changed in this cut: a higher release threshold (F5) stopped the ss_hot run in
+the self-heating node before the npn13G2 got selft=0, and has not been run since; a
+larger tail cost phase margin (F5).

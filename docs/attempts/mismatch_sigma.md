@@ -26,3 +26,16 @@ eight 0.9 mV, so dVBE has a sigma of 2.75 mV; at the square-law gain of
 tail mirror M9:M10 (8u/8u units, about 0.9 % current sigma) and M3 against M4 and M6 come
 next. To reach 5 % in all, the bipolar part must fall to about 3 %: Q1 of about twelve
 instances and Q2 of about 96 (dVBE sigma 0.8 mV), or another way to lower the gain.
+
+## Attempt 2: sixteen npn13G2 a cell, larger tail units
+
+Change: each cell of the 3x3 array is sixteen npn13G2 instances (Nx=1) in parallel, so
+Q1 is sixteen instances and Q2 128 (dVBE sigma from the area draws 0.69 mV instead of
+2.75 mV); the tail mirror M9:M10 went from 8u/8u to 12u/24u units (288 um2, strong
+inversion), since it enters Iout about twice; the mirror unit went from 40u/8u to 20u/8u
+(same W/L) to halve the gate load on PG.
+
+Run: clean-clone CI of commit abfa32d, 2026-12-24 (`signoff run signoff/dowref.toml`,
+30 fixed-seed samples at tt with mos_tt_mismatch and hbt_typ_mismatch).
+Result: sigma/mean 3.96 %, under the 5 % limit: the row is met, and it left the pending
+list. No split by block was run for this attempt.
