@@ -6,8 +6,16 @@
 * and turn the sink off; PD or FS also ground VB1, so that every restart begins from
 * the same dead state.
 .subckt dowref_start VDD VSS PG VB1 PD PDB FS FSB
-* sense copy 5u/8u: a quarter of a mirror unit, about 2.5 uA running
-XMS  s   PG  VDD VDD sg13_lv_pmos w=5u l=8u
+* sense copy 2.5u/8u: an eighth of a mirror unit, about 1 uA running at the least Iout
+* (8.2 uA, ss_hot), still twice the sink, so S goes high at every corner. A quarter
+* unit let the kick go near 2 uA, and the amplifier's small tail then took 15 us to
+* slew PG to the final current at ff_hot (docs/failures.md, F9)
+XMS  s   PG  VDD VDD sg13_lv_pmos w=2.5u l=8u
+* C_S on S, MIM 26x26 um (about 1 pF): the kick lets go a few us after MS first beats the
+* sink, so the loop overshoots and the amplifier pulls it down with a large tail,
+* instead of creeping up with a small one (a 1 us ramp at ss_hot: 15.7 us without it,
+* 9 us with it). No bias, no leakage (a MOS capacitor's gate would leak against MS).
+XCS  s   VSS cap_cmim w=26u l=26u
 * sink: four 0.15u/15u in series, gates on PDB (W/L = 1/400): a few hundred nA, the
 * threshold and the static current after start. Gates on PDB, not VDD: their 9 um2
 * of thin oxide leak about 80 nA at ff, 125 C, 1.32 V, which power-down must not pay.

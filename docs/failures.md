@@ -45,8 +45,8 @@ The row's ramps (1 us and 100 us) settle in 3.1 and 7.1 us at ss_hot. Tried: rel
 at 3 uA (a tenth-unit sense copy) stopped the ss_hot run with "timestep too small" in
 Q1's self-heating node; a 5 times larger tail with a 3 times larger C_PG made the loop
 unstable (loop at ss_hot). Not fixed: the linereg bench now steps at 80 us, after the loop
-has settled, so that it measures line regulation; the slow start with a 10 us ramp stands
-in signoff/pending (startup_ramp_10us).
+has settled, so that it measures line regulation; the slow start with a 10 us ramp stood
+in signoff/pending (startup_ramp_10us) until F9's fix (11.2 us at ss_hot, hand run).
 
 ## F6 Operating points that did not solve: every deck starts from an AVDD ramp
 The first decks solved an operating point before the transient. At -40 C the kit's
@@ -80,13 +80,25 @@ it with D1, which rises with AVDD through M3. 40 dB needs PG to follow AVDD to a
 was the compensation that rang in F2, so it needs the loop redone with the extra pole;
 the row is a stretch row, printed and listed in signoff/pending.
 
-## F9 Start-up at ff_hot with a 1 us ramp is the slowest: 17.3 us against 20 us
+## F9 Start-up at ff_hot with a 1 us ramp was the slowest: 17.3 us against 20 us
 startup at ff_hot, 1.32 V, 1 us ramp settled in 17.33 us (clean-clone CI of commit
-abfa32d); tt 5.8 us, ss_cold 4.1 us. A hand copy of that run showed the kick let go at
-about 1.35 us with the loop near 2.3 uA; while the kick still held PG low, D1 had been
-driven to about 1.08 V above VB2, so the amplifier first pushed PG the wrong way until
-about 4.5 us, and then slewed PG with its small tail (about an eighth of I) into the
-mirror gates and C_PG. The row is met; the margin (2.7 us) is the smallest of any timing
-row. Not changed in this cut: a higher release threshold (F5) stopped the ss_hot run in
-the self-heating node before the npn13G2 got selft=0, and has not been run since; a
-larger tail cost phase margin (F5).
+7508b7d); ss_hot 15.81 us, tt 5.80 us, ss_cold 4.08 us; the plan's budget is 10 us. A hand
+copy of the ff_hot run (internal nodes saved) showed the kick let go near 2 uA; the loop
+then crept up for 15 us: below its final current M1 is near triode, D1 sits only tens of
+mV below VB2, and the amplifier, whose tail is an eighth of the loop current, slews the
+20 pF on PG at about 10 mV/us. At ss_hot with a 1 us ramp the kick let go at 1 us, when
+NB and NT had not caught up, so M1 was off, D1 went to 1 V and the amplifier first pushed
+PG the wrong way until 5 us.
+Fix (dowref_start): the sense copy MS from a quarter to an eighth of a mirror unit
+(2.5u/8u), so the kick holds on to a higher current (about 1 uA through MS at the least
+Iout, still twice the sink), and C_S, a 1 pF MIM capacitor on S, so that the kick lets go
+a few us after MS first beats the sink. The loop now overshoots (about 20 uA at ss_hot)
+and the amplifier pulls it down with a large tail. Hand runs at ss_hot, 1 us ramp: MS
+alone 15.7 us; with 1 pF on S 9.0 us; with 3 pF 9.1 us; a twice larger amplifier tail
+instead 15.4 us. Then `signoff sim signoff/dowref.toml startup` at the four corners
+(1 us / 100 us ramps): tt 2.23 / 0, ss_cold 3.86 / 0, ss_hot 9.04 / 0.58, ff_hot
+7.73 / 1.72 us; top 0 mode errors at the four corners (restarts from power-down and
+from the forced start). Ramps outside the row, hand runs: ss_hot 3, 10, 30 us ramps
+8.6, 11.2, 6.7 us; ff_hot 9.2, 12.6, 13.1 us (the 10 us ramp of F5 no longer creeps for
+35 us). What is left: at ss_hot the last 5 % comes slowly (7.2 uA at 6 us, 8.12 at
+20 us, 8.18 final) with NB creeping; its cause is not found yet.
