@@ -2,7 +2,8 @@
 * against a long NMOS sink (XMLa-d) is the all-MOS divider that sets the threshold:
 * with the loop dead, MS gives leakage only and node S sits low; the NOR gives KS high
 * and MK pulls PG down. Once MS gives more than the sink can take (a loop current of
-* about 1 uA) S rises and the kick lets go. PD or FS hold KS low (the kick is blocked)
+* a few uA, eight times the sink's) S charges C_S and, a few us later, the kick lets
+* go with the loop above its final current. PD or FS hold KS low (the kick is blocked)
 * and turn the sink off; PD or FS also ground VB1, so that every restart begins from
 * the same dead state.
 .subckt dowref_start VDD VSS PG VB1 PD PDB FS FSB
