@@ -75,8 +75,8 @@ corner: `signoff sim signoff/dowref.toml BENCH --corner tt`.
 
 ## Results
 
-Run: clean-clone CI of commit 7508b7d, 2026-12-24 (`.ci/run` with an empty HOME,
-`signoff run signoff/dowref.toml` at tt, ss_cold, ss_hot and ff_hot; 3 min 15 s on 8
+Run: clean-clone CI of commit 5eb221b, 2026-12-24 (`.ci/run` with an empty HOME,
+`signoff run signoff/dowref.toml` at tt, ss_cold, ss_hot and ff_hot; 3 min 1 s on 8
 cores; SIGNOFF OPEN). All
 figures are schematic; the rows set on extracted transistors are not yet run on them
 (signoff/pending, core_layout and extracted_rows).
@@ -85,21 +85,20 @@ figures are schematic; the rows set on extracted transistors are not yet run on 
 |---|---|---|---|---|
 | iout_range | 6.5 to 14 uA | 8.18 to 10.45 uA | least at ss_hot, 125 C, 1.14 V | met (schematic) |
 | line_reg | ≤ 2 % | 1.55 % worst (tt 0.12, ss_cold 1.23, ss_hot 1.52) | ff_hot | met (schematic) |
-| mismatch_sigma | ≤ 5 % | 3.96 % | tt, 30 samples | met |
-| startup | ≤ 20 us | 17.33 us worst (1 us / 100 us ramps: tt 5.80 / 0, ss_cold 4.08 / 0, ss_hot 15.81 / 1.87, ff_hot 17.33 / 16.07) | ff_hot, 1 us ramp | met (schematic) |
+| mismatch_sigma | ≤ 5 % | 4.02 % | tt, 30 samples | met |
+| startup | ≤ 20 us | 9.04 us worst (1 us / 100 us ramps: tt 2.23 / 0, ss_cold 3.86 / 0, ss_hot 9.04 / 0.58, ff_hot 7.73 / 1.72) | ss_hot, 1 us ramp | met (schematic) |
 | iq | ≤ 90 uA | 55.35 uA | tt, 1.2 V, 27 C | met |
-| pd_current | ≤ 200 nA | 82.3 nA | ff_hot, 125 C | met |
+| pd_current | ≤ 200 nA | 81.7 nA | ff_hot, 125 C | met |
 | test_copy | ≤ 3 % | 0.089 % worst | ss_hot | met |
 | top_function | 0 mode errors | 0 | every corner | met |
-| loop_pm | ≥ 45 deg | 51.1 deg worst (tt 73.1, ss_cold 69.0, ff_hot 74.8) | ss_hot | met |
-| psrr_1meg (stretch) | ≥ 40 dB | −0.03 dB worst (tt 0.46, ss_cold 0.56, ff_hot 5.25) | ss_hot | not met (pending; docs/failures.md, F8) |
+| loop_pm | ≥ 45 deg | 51.2 deg worst (tt 73.1, ss_cold 69.1, ff_hot 74.5) | ss_hot | met |
+| psrr_1meg (stretch) | ≥ 40 dB | −0.51 dB worst (tt 0.17, ss_cold 0.24, ff_hot 4.54) | ss_hot | not met (pending; docs/failures.md, F8) |
 | model_match, tmode_bench, tmode_reset, flow_violations, flow_slack | | | | not built yet (pending) |
 
 ## Measured margins at tt (schematic)
 
-Run: `signoff sim signoff/dowref.toml iout --corner tt` and `... iq --corner tt` of
-commit f40ec1a, 2026-12-24 (the circuit is the same as in the CI run above). IOUT at
-0.55 V.
+Run: the tt runs of iout and iq in the CI run above (commit 5eb221b), read from their
+logs. IOUT at 0.55 V.
 
 | margin (design review) | -40 C, 1.14 V | 27 C, 1.14 V | 27 C, 1.32 V | 125 C, 1.14 V | plan's estimate |
 |---|---|---|---|---|---|

@@ -39,3 +39,9 @@ Run: clean-clone CI of commit abfa32d, 2026-12-24 (`signoff run signoff/dowref.t
 30 fixed-seed samples at tt with mos_tt_mismatch and hbt_typ_mismatch).
 Result: sigma/mean 3.96 %, under the 5 % limit: the row is met, and it left the pending
 list. No split by block was run for this attempt.
+
+Later run: clean-clone CI of commit 5eb221b (the start-up block changed: a smaller sense
+copy and a MIM capacitor on S; the core is the same) gave 4.02 %. Per-sample Iout moved
+by up to 0.6 % against the run of abfa32d, more than the circuit change explains; the
+likely cause is that the added instance shifts the order of the mismatch draws, so the
+30 samples are a different draw. Not checked further.
