@@ -8,9 +8,10 @@
 * the same dead state.
 .subckt dowref_start VDD VSS PG VB1 PD PDB FS FSB
 * sense copy 2.5u/8u: an eighth of a mirror unit, about 1 uA running at the least Iout
-* (8.2 uA, ss_hot), still twice the sink, so S goes high at every corner. A quarter
-* unit let the kick go near 2 uA, and the amplifier's small tail then took 15 us to
-* slew PG to the final current at ff_hot (docs/failures.md, F9)
+* (8.2 uA, ss_hot), over twice the sink's 0.4 uA (iq, tt), so S goes high; S sits
+* within 31 mV of AVDD at ss_hot, 1.14 V and 53 mV at ff_hot, 1.32 V (hand runs).
+* A quarter unit let the kick go near 2 uA, and the amplifier's small tail then took
+* 15 us to slew PG to the final current at ff_hot (docs/failures.md, F9)
 XMS  s   PG  VDD VDD sg13_lv_pmos w=2.5u l=8u
 * C_S on S, MIM 26x26 um (about 1 pF): the kick lets go a few us after MS first beats the
 * sink, so the loop overshoots and the amplifier pulls it down with a large tail,
