@@ -49,7 +49,8 @@ yet is listed in signoff/pending, which CI prints.
 | benches/*.sp | one plain ngspice deck a row: iout, linereg, startup, iq, pd, tcopy, psrr, loop, top; blk_* are block decks |
 | signoff/dowref.toml | the cells and benches; it includes signoff/dowref.limits.toml, the project's equal copy of the locked rows |
 | signoff/pending | what is not met or not built yet, with its best figure and reason |
-| docs/review.md | the review table (design review R1 to R9, second review cases 1 to 3) |
+| docs/review.md | the review table (design review R1 to R9) |
+| doc/design_review.rst | the second review's cases 1 to 3, with what held for the plan and their status |
 | docs/failures.md | each design failure met, with cause and fix |
 | docs/attempts/ | recorded attempts on rows that were missed |
 

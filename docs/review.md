@@ -1,9 +1,11 @@
 # dowref: review table
 
-For each finding of the design review of the plan (R1 to R9) and each case of the
-second review, the test or run that shows it closed and its status now. Figures name
-their run; "CI run" below is the clean-clone run of `.ci/run` quoted in the README (commit 5eb221b)
-(`signoff run signoff/dowref.toml` at tt, ss_cold, ss_hot and ff_hot). Status words:
+For each finding of the design review of the plan (R1 to R9) and each case of the second
+review (entries in doc/design_review.rst), the test or run that shows it closed and its
+status now. Figures name their run; "CI run" below is the clean-clone run of `.ci/run`
+quoted in the README (commit 5eb221b) (`signoff run signoff/dowref.toml` at tt, ss_cold,
+ss_hot and ff_hot).
+Status words:
 closed (the named run shows it), open (listed in signoff/pending), partly.
 
 ## Design review of the plan
@@ -25,11 +27,7 @@ is not built yet (signoff/pending, make_corners_mc).
 
 ## Second review of the plan
 
-The issue asked for these entries in doc/design_review.rst; the project keeps its review
-entries in this file (docs/review.md, Markdown like the rest of docs/), so they are here.
-
-| case | what held for the plan | run that shows it | status |
-|---|---|---|---|
-| 1 The forced-start check cannot tell whether the loop was ever stopped | With ATEST on only in mode 10, mode 11 read leakage whether the loop was stopped or not, so a die whose fs could not stop the loop passed | top at all four corners: in mode 11 both IOUT and ATEST must be below 0.5 uA while tsel stands with fs (ATEST carries the live copy), and IOUT within 5 % of its normal value and ATEST within 10 % of IOUT 20 us after the next 10 | fixed: rtl/dowref_tmode.sv sets tsel in modes 10 and 11 and fs in 11; top_function 0 mode errors at all four corners (CI run of commit 5eb221b) |
-| 2 Three rows that require extracted transistors are not tied to the extraction | iout_range, line_reg and startup are set on extracted transistors, but nothing said the decks would use the extracted core | not run: dowref_core is not drawn yet | not built yet: the rule is written in signoff/dowref.toml (the core's layout key puts the extracted core in iout, linereg and startup at every locked condition, gated by the locked limits) and listed in signoff/pending (extracted_rows) |
-| 3 The model has no restart after power-down or forced start | A model that counts the start-up delay only from AVDD passing 1.14 V, and has no fs term, gives full current at once after 01 or 11 | not run: the real-number model is not built yet | not built yet: the rule (zero iout in pd and fs; the start-up delay counted from the latest of AVDD passing 1.14 V, pd release and fs release; model_match compares one restart of each kind with the transistors) is in the README's list of parts to come and in signoff/pending (model_restart) |
+The entries for cases 1 to 3 of the second review are in doc/design_review.rst, where
+that review asked for them. In short: case 1 fixed (top_function 0 mode errors at all
+four corners, CI run); cases 2 and 3 not built yet (signoff/pending, extracted_rows and
+model_restart).
