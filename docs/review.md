@@ -4,9 +4,8 @@ For each finding of the design review of the plan (R1 to R9) and each case of th
 review (entries in doc/design_review.rst), the test or run that shows it closed and its
 status now. Figures name their run; "CI run" below is the clean-clone run of `.ci/run`
 quoted in the README (commit 5eb221b) (`signoff run signoff/dowref.toml` at tt, ss_cold,
-ss_hot and ff_hot).
-Status words:
-closed (the named run shows it), open (listed in signoff/pending), partly.
+ss_hot and ff_hot). Status words: closed (the named run shows it), open (listed in
+signoff/pending), partly.
 
 ## Design review of the plan
 
