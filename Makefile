@@ -27,7 +27,8 @@ typ: build
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
 	@echo "== pd (ff_hot, the row's corner)"
-	@$(SIGNOFF) sim signoff/dowref.toml pd --corner ff_hot 2>&1 | tee build/typ/pd.log
+	@$(SIGNOFF) sim signoff/dowref.toml pd --corner ff_hot 2>&1 | tee build/typ/pd.log; \
+	  test $${PIPESTATUS[0]} -eq 0
 	@echo; echo "Rows at tt (pd at ff_hot), from build/signoff/dowref.sim.*/spec/table.md:"
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|"

@@ -1,7 +1,8 @@
 * dowref pd: analog-rail current in power-down, from a transient
 * AVDD and DVDD ramp up together with PD_D high (the controller in mode 01); the
 * AVDD current is averaged over the last 20 us of 100 us, once the gate and
-* junction charges have settled. IOUT and ATEST are held at 0.55 V.
+* junction charges have settled. IOUT and ATEST are held at 0.55 V. A transient that
+* stops short of 100 us prints no figure (an average past its end reads 0).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include analog/dowref.spice
@@ -20,9 +21,14 @@ save i(Va) i(Vio)
 tran 50n 100u uic
 meas tran ia avg i(Va) from=80u to=100u
 meas tran iio avg i(Vio) from=80u to=100u
-let ipd_na = -ia * 1e9
-let iout_pd_na = iio * 1e9
-echo "ipd_na = $&ipd_na"
-echo "iout_in_pd_na = $&iout_pd_na"
+let tlast = time[length(time) - 1]
+if tlast < 99.9e-6
+  echo "transient ended at $&tlast s, short of 100 us (no figure)"
+else
+  let ipd_na = -ia * 1e9
+  let iout_pd_na = iio * 1e9
+  echo "ipd_na = $&ipd_na"
+  echo "iout_in_pd_na = $&iout_pd_na"
+end
 .endc
 .end

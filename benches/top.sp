@@ -12,7 +12,9 @@
 *   11, 165 us: IOUT and ATEST (the live copy: tsel stands with fs) below 0.5 uA
 *   10, 193.5 us (20 us after the load): IOUT within 5 % of Inorm, ATEST within 10 %
 *   00, 235 us: IOUT within 5 % of Inorm, ATEST off
-* Each judged current is printed. A failed measure voids the run (no figure).
+* Each judged current is printed. A transient that stops short of 240 us prints no
+* mode_errors: a window past its end would average to 0 and a find there would fail
+* without a count, so no count is trusted then.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include analog/dowref.spice
@@ -130,6 +132,11 @@ echo "restart_iout_ua = $&v10"
 echo "restart_iatest_ua = $&v11"
 echo "normal2_iout_ua = $&v12"
 echo "normal2_iatest_ua = $&v13"
-echo "mode_errors = $&ne"
+let tlast = time[length(time) - 1]
+if tlast < 239.9e-6
+  echo "transient ended at $&tlast s, short of 240 us (no figure)"
+else
+  echo "mode_errors = $&ne"
+end
 .endc
 .end
