@@ -1,21 +1,21 @@
-* dowref_amp: five-transistor error amplifier that drives PG so that V(D1) = V(VB2)
-* (design review R1). NMOS input pair: the inputs sit at 0.53 to 0.85 V, which keeps
-* the tail saturated at ss, 125 C. D1 goes to the diode side (non-inverting: D1 up
-* means M3 supplies more than M1 sinks, so PG must rise). The loop's compensation,
-* C_PG, is a Miller capacitor across M3 in dowref_core (docs/failures.md): the
-* amplifier's transconductance over C_PG sets the crossover, so the tail is small.
-* PD or FS pull PG to VDD: the loop is dead.
-.subckt dowref_amp VDD VSS D1 VB2 PG NB PD PDB FSB
-* input pair 4u/1u: weak inversion; its offset only shifts the VSD of M3
-XMA na D1  cs VSS sg13_lv_nmos w=4u l=1u
-XMB PG VB2 cs VSS sg13_lv_nmos w=4u l=1u
-* PMOS load 4u/2u: PG can sit anywhere from VDD-0.9 V to VDD
-XLA na na VDD VDD sg13_lv_pmos w=4u l=2u
-XLB PG na VDD VDD sg13_lv_pmos w=4u l=2u
-* tail 1u/16u on NB (M9's gate, 12u/24u at I): about an eighth of I, a low Gm for the
-* Miller loop (phase margin) that still slews PG at start-up
-XMT cs NB VSS VSS sg13_lv_nmos w=1u l=16u
-* PG pulled to VDD in PD and in FS
-XPUP PG PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPUF PG FSB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* Holds V(D1) = V(VB2): D1 on the diode side, so D1 rising raises PG.
+* Systematic offset about -12 mV (27 C): na sits near VDD - 0.4 V and PG near VDD - 0.66 V,
+* so the pair's drains differ; it moves M3's VSD against M4's by as much, under 0.1 % of Iout.
+.subckt dowref_amp VDD VSS D1 VB2 PG PDB FSB
+* pair 4u/1u in weak inversion: its VGS leaves PG room to reach VDD - 0.68 V at fs, -40 C, 1.14 V
+XMA  na  D1  cs  VSS sg13_lv_nmos w=8u l=2u
+XMB  PG  VB2 cs  VSS sg13_lv_nmos w=8u l=2u
+XLA  na  na  VDD VDD sg13_lv_pmos w=2u l=8u
+XLB  PG  na  VDD VDD sg13_lv_pmos w=2u l=8u
+* tail bias: a sixteenth of the mirror unit (I/16) into a weak-inversion diode; the tail
+* copies it with VDSsat near 0.1 V, saturated with VB2 at 0.42 V (125 C); no current
+* while the loop is dead
+XTF  tb  PG  VDD VDD sg13_lv_pmos w=2.5u l=16u
+XTD  tb  tb  VSS VSS sg13_lv_nmos w=8u l=2u
+XMT  ct  tb  VSS VSS sg13_lv_nmos w=8u l=2u
+* tail cut in PD: a short device leaks far less than the wide tail (docs/failures.md, F4)
+XTS  cs  PDB ct  VSS sg13_lv_nmos w=2u l=0.13u
+* PG to VDD in PD and FS
+XPUP PG  PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPUF PG  FSB VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends dowref_amp

@@ -19,8 +19,8 @@ Vso  avdd a_out   0
 Vsl  avdd a_ctl   0
 Xctl   a_ctl dvdd 0 pd_d tsel_d fs_d pd pdb ten tenb fs fsb dowref_ctl
 Xcore  a_core 0 pg d1 vb1 vb2 nt nr ve dowref_core
-Xbias  a_bias 0 vb2 nt nr nb ve pd pdb fs fsb dowref_bias
-Xamp   a_amp 0 d1 vb2 pg nb pd pdb fsb dowref_amp
+Xbias  a_bias 0 vb2 nt nr ve pd pdb fs fsb dowref_bias
+Xamp   a_amp 0 d1 vb2 pg pdb fsb dowref_amp
 Xstart a_start 0 pg vb1 pd pdb fs fsb dowref_start
 Xout   a_out 0 pg iout atest ten tenb pd pdb dowref_out
 * uic: every source is at 0 V at t=0, so the run starts from the all-zero state with

@@ -16,13 +16,13 @@ Vio  iout   0 0.55
 Vat  atest  0 0.55
 Xctl   avdd dvdd 0 pd_d tsel_d fs_d pd pdb ten tenb fs fsb dowref_ctl
 Xcore  avdd 0 pg d1 vb1 vb2 nt nr ve dowref_core
-Xbias  avdd 0 vb2 nt nr nb ve pd pdb fs fsb dowref_bias
-Xamp   avdd 0 d1 vb2 pgx nb pd pdb fsb dowref_amp
+Xbias  avdd 0 vb2 nt nr ve pd pdb fs fsb dowref_bias
+Xamp   avdd 0 d1 vb2 pgx pdb fsb dowref_amp
 Xstart avdd 0 pg vb1 pd pdb fs fsb dowref_start
 Xout   avdd 0 pg iout atest ten tenb pd pdb dowref_out
-* 1 Tohm from every node to ground (1 pA/V, far below any current measured here): without
-* it the operating point failed at ss_cold, -40 C (gmin and source stepping).
-.option rshunt=1e12
+* the operating point at -40 C needs 1 Tohm on every node and reltol 1e-3 (docs/failures.md);
+* the transient below checks that it found the running state
+.option rshunt=1e12 reltol=1e-3
 * Starting guesses for the operating point (near the running state at any corner; the
 * result is checked against the transient below)
 .nodeset v(pg)={vdd-0.64} v(pgx)={vdd-0.64} v(vb1)=0.65 v(vb2)=0.6 v(d1)=0.59 v(nt)=0.3 v(nb)=0.5 v(nr)=0.5
