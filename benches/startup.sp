@@ -16,12 +16,11 @@ Vfs  fs_d   0 0
 Vio  iout   0 0.55
 Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
-* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
-* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Vio) v(avdd)
 tran 10n $&tend uic
 meas tran ifin avg i(Vio) from=$&tfin to=$&tend
+meas tran ipk max i(Vio)
 meas tran t114 when v(avdd)=1.1399 rise=1
 let err = abs(i(Vio) - ifin) - 0.05 * abs(ifin)
 * err > 0: outside the 5 % band. The last time it leaves the band downwards is the
@@ -36,6 +35,8 @@ if (ifin > 1e-6)
   let ifin_ua = ifin * 1e6
   echo "tsettle_us = $&tsettle_us"
   echo "ifinal_ua = $&ifin_ua"
+  let peak_over_final = ipk / ifin
+  echo "peak_over_final = $&peak_over_final"
 else
   echo "loop dead: ifin = $&ifin (no figure)"
 end

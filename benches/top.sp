@@ -35,8 +35,6 @@ ad2a  [fs tsel pd] [fsn tseln pdn] d2a
 Bfs  fs_d   0 v = v(fsn) * v(dvdd)
 Bts  tsel_d 0 v = v(tseln) * v(dvdd)
 Bpd  pd_d   0 v = v(pdn) * v(dvdd)
-* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
-* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Va) i(Vio) i(Vat) v(fs_d) v(tsel_d) v(pd_d)
 tran 20n 240u uic
@@ -52,6 +50,9 @@ meas tran ia_f  avg i(Vat) from=162u to=165u
 meas tran io_s  find i(Vio) at=193.5u
 meas tran ia_s  find i(Vat) at=193.5u
 meas tran io_0  avg i(Vio) from=232u to=235u
+meas tran pk_start max i(Vio) from=0 to=46u
+meas tran pk_pd    max i(Vio) from=103.5u to=133u
+meas tran pk_fs    max i(Vio) from=173.5u to=193u
 meas tran ia_0  avg i(Vat) from=232u to=235u
 let ne = 0
 if (io_n < 6.5e-6) or (io_n > 14e-6)
@@ -132,6 +133,12 @@ echo "restart_iout_ua = $&v10"
 echo "restart_iatest_ua = $&v11"
 echo "normal2_iout_ua = $&v12"
 echo "normal2_iatest_ua = $&v13"
+let r1 = pk_start / io_n
+let r2 = pk_pd / io_n
+let r3 = pk_fs / io_n
+echo "peak_over_final_start = $&r1"
+echo "peak_over_final_after_pd = $&r2"
+echo "peak_over_final_after_fs = $&r3"
 let tlast = time[length(time) - 1]
 if tlast < 239.9e-6
   echo "transient ended at $&tlast s, short of 240 us (no figure)"
