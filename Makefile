@@ -1,18 +1,14 @@
-# dowref: build, typical runs and the sign-off check.
-#   make build   everything compiled from source (the controller for d_cosim)
-#   make typ     the rows' benches at the typical corner, then a table
-#   make test    build, then `signoff run` whole on each configuration in signoff/
-#   make tmode   the controller's smoke bench through d_cosim
-# Targets of later work (corners, mc, layout, lvs, pex, model) say so and fail.
-
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYP_BENCHES := iout linereg startup iq tcopy psrr loop top
 
 include flow/tmode.mk
+include flow/layout.mk
+include flow/rules.mk
+include flow/sweeps.mk
 
-.PHONY: all build typ test tmode corners mc layout lvs pex model clean
+.PHONY: all build typ test tmode model clean
 
 all: build
 
@@ -34,7 +30,7 @@ typ: build
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for b in $(TYP_BENCHES) pd; do tail -n +3 build/signoff/dowref.sim.$$b/spec/table.md; done
 
-test: build
+test: build rules-test
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || rc=1; \
@@ -43,7 +39,7 @@ test: build
 tmode: build
 	ngspice -b benches/blk_tmode.sp
 
-corners mc layout lvs pex model:
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 clean:

@@ -13,7 +13,7 @@ XLB  PG  na  VDD VDD sg13_lv_pmos w=2u l=8u
 XTF  tb  PG  VDD VDD sg13_lv_pmos w=2.5u l=16u
 XTD  tb  tb  VSS VSS sg13_lv_nmos w=8u l=2u
 XMT  ct  tb  VSS VSS sg13_lv_nmos w=8u l=2u
-* tail cut in PD: a short device leaks far less than the wide tail (docs/failures.md, F4)
+* tail cut in PD: a short device leaks far less than the wide tail (doc/failures.md, F4)
 XTS  cs  PDB ct  VSS sg13_lv_nmos w=2u l=0.13u
 * PG to VDD in PD and FS
 XPUP PG  PDB VDD VDD sg13_lv_pmos w=1u l=0.13u

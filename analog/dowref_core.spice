@@ -36,7 +36,7 @@ XQ2f VB2 VE VSS dowref_npn16
 XQ2g VB2 VE VSS dowref_npn16
 XQ2h VB2 VE VSS dowref_npn16
 
-* pair unit 18u/16u ng=2, one finger width for all (docs/failures.md, F1);
+* pair unit 18u/16u ng=2, one finger width for all (doc/failures.md, F1);
 * 288 um2 a unit keeps the pair offset near 0.2 mV
 XM1a D1  VB1 NT VSS sg13_lv_nmos w=18u l=16u ng=2
 XM1b D1  VB1 NT VSS sg13_lv_nmos w=18u l=16u ng=2
@@ -53,6 +53,6 @@ XM6  VB2 PG VDD VDD sg13_lv_pmos w=20u l=8u ng=2
 XM5  VB1 PG VDD VDD sg13_lv_pmos w=20u l=8u ng=2
 XM7  NR  PG VDD VDD sg13_lv_pmos w=20u l=8u ng=2
 
-* Miller capacitor across M3: splits the poles of PG and D1 (docs/failures.md, F2)
+* Miller capacitor across M3: splits the poles of PG and D1 (doc/failures.md, F2)
 XCC PG D1 cap_cmim w=36u l=36u
 .ends dowref_core

@@ -1,7 +1,7 @@
 * IOUT and ATEST. The core's unit (W/L 2.5) sits near 0.3 V of VDSsat hot, too much to
 * cascode under 0.44 V, so a half unit is mirrored once more onto PO, a W/L 30 diode;
 * the copies on PO and their cascodes then each sit 50 mV or more over VDSsat with the
-* pin at 0.7 V, 1.14 V, 125 C (docs/failures.md).
+* pin at 0.7 V, 1.14 V, 125 C (doc/failures.md).
 .subckt dowref_out VDD VSS PG IOUT ATEST TEN TENB PD PDB
 * half a unit, I/2; its VSD follows AVDD as the core's do
 XMH   nd    PG   VDD VDD sg13_lv_pmos w=10u l=8u

@@ -6,10 +6,10 @@
 * sense copy: an eighth of a mirror unit, over twice the sink at the least Iout
 XMS  s   PG  VDD VDD sg13_lv_pmos w=2.5u l=8u
 * C_S, MIM 13x13 um (about 0.25 pF): filters S; 1 pF held the kick on until the loop
-* overshot 2 to 3 times (docs/failures.md)
+* overshot 2 to 3 times (doc/failures.md)
 XCS  s   VSS cap_cmim w=13u l=13u
 * sink W/L 1/400, a few hundred nA; gates on PDB, since 9 um2 of thin oxide at AVDD
-* leaks about 80 nA at ff, 125 C (docs/failures.md, F4)
+* leaks about 80 nA at ff, 125 C (doc/failures.md, F4)
 XMLa s   PDB l1  VSS sg13_lv_nmos w=0.15u l=15u
 XMLb l1  PDB l2  VSS sg13_lv_nmos w=0.15u l=15u
 XMLc l2  PDB l3  VSS sg13_lv_nmos w=0.15u l=15u
@@ -24,7 +24,7 @@ XNN1 ks  s   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNN2 ks  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNN3 ks  FS  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * kick: two 0.5u/1.5u in series, a few uA: a stronger kick pulled PG past the running
-* point and every restart peaked at 2.2 to 2.5 times the final current (docs/failures.md)
+* point and every restart peaked at 2.2 to 2.5 times the final current (doc/failures.md)
 XMK1 PG  ks  k1  VSS sg13_lv_nmos w=0.5u l=1.5u
 XMK2 k1  ks  VSS VSS sg13_lv_nmos w=0.5u l=1.5u
 * VB1 to VSS in PD and FS

@@ -23,6 +23,9 @@ Xbias  a_bias 0 vb2 nt nr ve pd pdb fs fsb dowref_bias
 Xamp   a_amp 0 d1 vb2 pg pdb fsb dowref_amp
 Xstart a_start 0 pg vb1 pd pdb fs fsb dowref_start
 Xout   a_out 0 pg iout atest ten tenb pd pdb dowref_out
+* the wiring estimate of the analog top, on the same instance and net names
+Vgnd   VSS 0 0
+.include analog/dowref_wires.spice
 * uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
 * no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control

@@ -20,7 +20,10 @@ Xbias  avdd 0 vb2 nt nr ve pd pdb fs fsb dowref_bias
 Xamp   avdd 0 d1 vb2 pgx pdb fsb dowref_amp
 Xstart avdd 0 pg vb1 pd pdb fs fsb dowref_start
 Xout   avdd 0 pg iout atest ten tenb pd pdb dowref_out
-* the operating point at -40 C needs 1 Tohm on every node and reltol 1e-3 (docs/failures.md);
+* the wiring estimate of the analog top, on the same instance and net names
+Vgnd   VSS 0 0
+.include analog/dowref_wires.spice
+* the operating point at -40 C needs 1 Tohm on every node and reltol 1e-3 (doc/failures.md);
 * the transient below checks that it found the running state
 .option rshunt=1e12 reltol=1e-3
 * Starting guesses for the operating point (near the running state at any corner; the

@@ -1,6 +1,6 @@
 * dowref psrr: relative rejection of IOUT at 1 MHz, (dVDD/VDD)/(dIout/Iout)
 * Measured in the time domain: AVDD ramps up in 1 us (with a 10 us ramp the first
-* start-up left the ss_hot loop still creeping at 60 us, docs/failures.md F5) and the
+* start-up left the ss_hot loop still creeping at 60 us, doc/failures.md F5) and the
 * loop settles, then a 10 mV, 1 MHz sine rides on AVDD from 60 us; the peak-to-peak
 * IOUT over ten periods (70 to 80 us) against the 20 mV peak-to-peak of AVDD gives
 * the rejection. A transient needs no operating point (which the kit's bipolars made fail at -40 C) and

@@ -60,7 +60,7 @@ node guesses near the running state, and prints its operating point's Iout besid
 transient's so that a false solution shows (run: loop at ss_cold).
 
 ## F7 Mismatch sigma 12.6 % against 5 %
-See docs/attempts/mismatch_sigma.md. The kit draws each npn13G2 instance's area with a
+See doc/attempts/mismatch_sigma.md. The kit draws each npn13G2 instance's area with a
 10 % sigma whatever its Nx, so one Q1 instance alone gave about 10 % of Iout sigma.
 Fix: each of the nine array cells is sixteen npn13G2 instances (Q1 sixteen, Q2 128), and
 the tail mirror M9:M10 uses 12u/24u units (288 um2, strong inversion) instead of 8u/8u.
@@ -102,3 +102,66 @@ from the forced start). Ramps outside the row, hand runs: ss_hot 3, 10, 30 us ra
 8.6, 11.2, 6.7 us; ff_hot 9.2, 12.6, 13.1 us (the 10 us ramp of F5 no longer creeps for
 35 us). What is left: at ss_hot the last 5 % comes slowly (7.2 uA at 6 us, 8.12 at
 20 us, 8.18 final) with NB creeping; its cause is not found yet.
+
+## F10 Copies and cascodes could not both sit 50 mV over VDSsat with the pin at 0.7 V
+With IOUT or ATEST at 0.7 V and AVDD at 1.14 V, 0.44 V must hold a copy and its cascode.
+The mirror unit (20u/8u, W/L 2.5) has a VDSsat of 0.30 to 0.32 V at 125 C, the cascode's
+floor in weak inversion is about 0.14 V: 0.46 V before any margin (hand runs of one
+device at 10 uA, ff, fs and sf, 125 C; the ATEST cascode sat 42 to 48 mV in triode).
+Tried: the core's unit at W/L 30 (120u/4u). Its VDSsat fell to 0.165 V, but line_reg at
+ss_cold rose from 0.54 to 2.78 % (linereg, four corners): M7 drains into NR, which sits
+0.2 V under VB2 cold and 0.2 V over it hot, and at L = 4u the difference in output
+conductance between M7 and M4 reaches Iout about eight times over (M2's current is
+2 I7 - I1). A tail amplifier holding NR at VB2 made a second loop that oscillated near
+330 kHz at tt. Fix: the core keeps its unit; dowref_out mirrors half a unit once more,
+through a long NMOS 1:1, onto PO, a W/L 30 diode, and the cascoded copies sit on PO.
+Result: 53 mV or more on every copy and cascode at the locked and crossed corners
+(margins deck, `make corners`).
+
+## F11 The kit's PMOS model bends above about 15 um a finger
+A 40u ng=1 device carried less current than 20u ng=2 at the same bias; one 10u/4u finger
+swept in width gave 6.8, 10.1, 12.8, 13.6, 12.8 and 10.8 uA at 10, 15, 20, 25, 30 and
+40 um (hand run, tt, VSG 0.6 V, VSD 0.7 V). Fix: every PMOS that ratios with a mirror
+unit or a copy uses 10 um fingers.
+
+## F12 The loop deck's operating point did not solve at ss_cold
+After the output block gained its re-mirror, `loop` at ss_cold ended gmin and source
+stepping with every node near 0 V, and again after the amplifier's tail was halved,
+even with node guesses set to the transient's values. Removing blocks one at a time
+showed the cascode-bias chain hung on PO, and an NMOS cascode gate on VB1, each
+enough to stop it. Fix: the cascode bias and every bias of dowref_out come from PG, and
+the loop deck solves its operating point with reltol 1e-3 (the transient in the same
+deck checks that the point is the running one). Result: the operating point at all
+four corners.
+
+## F13 An amplifier load matched to PG squeezed the pair at fs, -40 C, 1.14 V
+Sizing the amplifier's load to the mirror unit's current density put na at PG's level
+and removed the -12 mV systematic offset, but at fs, -40 C, hbt wcs, 1.14 V the pair's
+input side went 208 mV into triode and the loop settled at 18 uA with D1 away from VB2
+(margins, crossed corner fs_cold_wcs). Fix: the load returns to its short diode, which
+holds na near VDD - 0.4 V; the offset stays and is described in dowref_amp.
+
+## F14 A long amplifier load put its mirror pole at the crossover
+With the pair at 16u/4u and the load at 8u/16u (for more loop gain), loop_pm fell to
+51 deg at ss_hot and 56 deg at tt: 256 um2 of load gate on na put the mirror pole near
+300 kHz. Fix: load 2u/8u, pair 8u/2u; loop_pm 64.9 deg worst (loop, four corners).
+
+## F15 Power-down current 434 nA at ff_hot after the re-mirror
+The re-mirror's long NMOS (off at VGS 0) and the amplifier's wide tail leaked: by block,
+out 126 nA and amp 125 nA at ff, 125 C, 1.32 V (iq deck with PD_D high). Fix: a
+minimum-length switch on PDB in series with each, and PO pulled to VDD in PD. Result
+158.8 nA (pd at ff_hot); the design budget of 100 nA is not met, the row's 200 nA is.
+
+## F16 line_reg 1.8 to 1.9 % at the hot corners
+At 125 C NR (= VGS of M9, deep in triode) sits 0.25 V over VB2, so M7 runs 150 mV from
+saturation while M4 has 410 mV, and the difference of their output conductance moves
+Iout with AVDD; the amplifier's finite gain added its share (linereg: ss_hot 1.83 %,
+ff_hot 1.92 %). Fix: M9 and M10 at W/L 1 (24u/24u units), which lowers NR hot, and
+longer amplifier devices. Result: line_reg 1.36 % worst (linereg, four corners).
+
+## F17 Every start and restart overshot two to three times
+IOUT peaked at 3.2 times its final value at ss_cold on a 1 us ramp, and 2.2 to 2.5
+times after PD or FS at every corner but ss_hot: C_S (1 pF) held a strong kick (two
+1u/0.13u) on until the loop was well past its running point (startup and top with the
+peak printed). Fix: C_S 0.25 pF and a kick of two 0.5u/1.5u. Result: peak over final
+1.14 at most on power-up, 1.35 at most after a restart; start-up 12.1 us worst.
