@@ -56,8 +56,8 @@ set pm_s = "$&pm"
 set fc_s = "$&fc"
 set lg0_s = "$&lg0_db"
 set ph0_s = "$&ph0"
-tran 20n 80u
-meas tran itr avg i(Vio) from=70u to=80u
+tran 50n 60u
+meas tran itr avg i(Vio) from=50u to=60u
 let iop_ua = $iop_s * 1e6
 let itr_ua = itr * 1e6
 echo "iout_op_ua = $&iop_ua"
