@@ -6,7 +6,7 @@
 *     q = input, a = its complement, both at AVDD level
 *   NOR2 of a and the sense node s drives the true output, an inverter the
 *     complement: OUT = NOR(a, s), OUTB = NOT OUT
-* and one DVDD sense (review item R6): a thick-oxide inverter on AVDD with
+* and one DVDD sense: a thick-oxide inverter on AVDD with
 * input DVDD. Its output s is high while DVDD is absent or low, and then
 * holds every channel in normal mode (PD = TEN = FS = 0, PDB = TENB = FSB =
 * AVDD) whatever its shifter holds; the shifters themselves are not touched.

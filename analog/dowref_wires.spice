@@ -1,5 +1,5 @@
 * Estimated wiring capacitance outside the drawn core (its own comes from extraction).
-* Floorplan estimate: the core 141 x 141 um in the middle, bias and amplifier on its left,
+* Floorplan estimate: the core 209 x 143 um in the middle, bias and amplifier on its left,
 * start-up above, the output block on its right, the level shifters below; Metal2 and
 * Metal3 at 0.15 fF/um with neighbours. Included inside the analog top, and by the decks
 * that wire the leaf cells by hand, with the same instance and net names.

@@ -18,7 +18,6 @@ Vfs  fs_d   0 0
 Vio  iout   0 0.55
 Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
-* uic: the run starts from the all-zero state, no operating point solved
 .control
 save i(Vio) v(x1.nt) v(x1.d1) v(x1.vb2) v(x1.vb1)
 tran 20n 80u uic

@@ -26,8 +26,6 @@ Xout   a_out 0 pg iout atest ten tenb pd pdb dowref_out
 * the wiring estimate of the analog top, on the same instance and net names
 Vgnd   VSS 0 0
 .include analog/dowref_wires.spice
-* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
-* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Va) i(Vio) i(Vat) i(Vsc) i(Vsb) i(Vsa) i(Vss) i(Vso) i(Vsl)
 tran 20n 80u uic

@@ -1,8 +1,5 @@
-* dowref startup: time from AVDD passing 1.14 V until IOUT stays within 5 % of its
-* final value. AVDD ramps from 0 to the corner's supply in tramp (1 us and 100 us by
-* the row); DVDD is held at 0 all through (design review R6: the DVDD sense holds the
-* level shifters in normal mode). The final value is the average over the last 10 us
-* of a 60 us hold after the ramp. A loop that never comes within 5 % prints no figure.
+* dowref startup: from AVDD passing 1.14 V until IOUT stays within 5 % of its final value
+* DVDD stays at 0 (the DVDD sense holds normal mode); final value: the last 10 us of 60.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include analog/dowref.spice

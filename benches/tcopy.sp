@@ -12,8 +12,6 @@ Vfs  fs_d   0 0
 Vio  iout   0 0.55
 Vat  atest  0 {vatest}
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
-* uic: every source is at 0 V at t=0, so the run starts from the all-zero state with
-* no operating point solved (at zero bias the npn13G2 self-heating node stalled it).
 .control
 save i(Vio) i(Vat) @n.x1.xout.xmco.nsg13_lv_pmos[vds] @n.x1.xout.xmco.nsg13_lv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmct.nsg13_lv_pmos[vds] @n.x1.xout.xmct.nsg13_lv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss]
 tran 20n 80u uic

@@ -1,6 +1,6 @@
 * dowref top: the whole circuit with the test controller (RTL through d_cosim)
-* AVDD ramps 0 to the corner's supply in 10 us; DVDD follows from 20 to 25 us (review
-* R6); RST_N is low until 40 us. Stimulus tests/cases/top_stim.vec (made by
+* AVDD ramps 0 to the corner's supply in 10 us; DVDD follows from 20 to 25 us;
+* RST_N is low until 40 us. Stimulus tests/cases/top_stim.vec (made by
 * tests/cases/gen_top_stim.py): a wrong key at 50 us, then the key with modes 01
 * (load at 73.5 us), 10 (103.5), 11 (143.5), 10 (173.5), 00 (213.5). IOUT and ATEST
 * are held at 0.55 V. mode_errors counts the wrong responses at functional
