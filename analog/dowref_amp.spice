@@ -1,6 +1,6 @@
 * Holds V(D1) = V(VB2): D1 on the diode side, so D1 rising raises PG.
-* Systematic offset about -12 mV (27 C): na sits near VDD - 0.4 V and PG near VDD - 0.66 V,
-* so the pair's drains differ; it moves M3's VSD against M4's by as much, under 0.1 % of Iout.
+* Systematic offset -5 to -8 mV at tt (iout): na sits near VDD - 0.4 V and PG near
+* VDD - 0.66 V, so the pair's drains differ; it moves M3's VSD against M4's by as much.
 .subckt dowref_amp VDD VSS D1 VB2 PG PDB FSB
 * pair 4u/1u in weak inversion: its VGS leaves PG room to reach VDD - 0.68 V at fs, -40 C, 1.14 V
 XMA  na  D1  cs  VSS sg13_lv_nmos w=8u l=2u

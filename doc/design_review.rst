@@ -1,51 +1,136 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-Cases found by reading the plan and the specification (second review of the plan).
-Each entry says what held for the plan, the run that shows the case now, and its
-status. "CI run" is the clean-clone run of ``.ci/run`` quoted in the README (commit
-5eb221b), which runs ``signoff run signoff/dowref.toml`` at tt, ss_cold, ss_hot and
-ff_hot. The review table of the design review (R1 to R9) is in docs/review.md.
+Every finding of the three reviews, with the test or run that shows it and its status:
+the review of the plan (R1 to R9), the second review of the plan (cases 1 to 3), the
+review of the first cut (V1 to V7) and the review of the plan for the drawn core (W1 to
+W5). "CI run" is the clean-clone run of ``.ci/run`` that the README quotes
+(commit 45e6240, ``signoff run`` on signoff/dowref.toml at tt, ss_cold, ss_hot and ff_hot
+with dowref_core extracted, and on signoff/dowref_core.toml). ``make corners`` and
+``make mc`` are recorded in doc/corners.md and doc/mc.md with their runs. Failure notes
+F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partly, open
+(listed in signoff/pending).
 
-Case 1: the forced-start check could not tell whether the loop was ever stopped
--------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
 
-Held for the plan: ATEST was on only in mode 10, so in mode 11 it read leakage
-whether fs had stopped the loop or not; a die whose fs could not stop the loop, but
-which had started at power-up, passed the check.
+   * - id
+     - finding
+     - shown by
+     - status
+   * - R1
+     - The pair's drain level was undefined
+     - iout prints V(D1) - V(VB2) at every corner, temperature and supply
+     - closed: -3.7 to -19 mV over the locked and crossed corners (doc/corners.md), the
+       amplifier's systematic offset, described in dowref_amp; iout_range met (CI run)
+   * - R2
+     - No compensation; a second high-impedance pole at D1
+     - loop and startup at every corner
+     - closed with C_PG across M3 (F2): loop_pm 72.0, 78.9, 64.6 and 74.3 deg at tt, ss_cold, ss_hot, ff_hot
+       (CI run); startup 12.24 us worst (CI run)
+   * - R3
+     - Tail room hot against headroom cold
+     - iout prints V(NT); benches/margins.sp prints the tail-ratio error (schematic);
+       iout_range at ss_hot
+     - closed: least Iout 8.99 uA at ss_hot, -40 C, 1.32 V, 9.26 uA at ss_hot, 125 C, 1.14 V (CI run); M9 and M10 run in triode hot by design, the
+       replica M8 keeps their VDS equal; M9:M10 at W/L 1 since F16
+   * - R4
+     - The cascoded copies did not share the core's VSD
+     - line_reg at every corner; model_match
+     - partly: the copies now sit on PO, a diode whose VSD is as fixed as theirs (F10);
+       line_reg 1.36 % worst (CI run); model_match not built yet (signoff/pending)
+   * - R5
+     - The mismatch budget left out gains and the bipolars
+     - mismatch_sigma (30 samples, CI); the split by block in ``make mc``
+     - closed: mismatch_sigma 3.08 % (CI run); split by block at tt, 30 samples each (doc/mc.md): dowref_core 3.37 %, dowref_bias 1.46 %, dowref_out 0.32 %, dowref_amp 0.13 %, dowref_start and dowref_ctl none; the core's share is mostly the npn13G2 area draws (doc/attempts/mismatch_sigma.md)
+   * - R6
+     - Digital rail absent or late
+     - startup with DVDD at 0; top with DVDD after AVDD
+     - closed: startup and top_function met at every corner (CI run)
+   * - R7
+     - The key check counted cleared zeros; reset release swallowed bits
+     - tmode_bench
+     - open: tmode_bench and tmode_reset not built yet (signoff/pending)
+   * - R8
+     - One bipolar corner for each process
+     - ss_hot among the locked corners; ``make corners`` with the crossed set
+     - closed: every row met at the fifteen crossed corners (doc/corners.md)
+   * - R9
+     - The forced-start check was timed in TCK edges
+     - top: leakage while mode 11 stands, Iout back within 20 us after the next 10
+     - closed: top_function 0 mode errors at every corner (CI run)
+   * - case 1
+     - The forced-start check could not tell whether the loop was ever stopped
+     - top: IOUT and ATEST under 0.5 uA while 11 stands (tsel stands with fs)
+     - closed: top_function 0 mode errors at every corner (CI run)
+   * - case 2
+     - Three rows set on extracted transistors were not tied to the extraction
+     - dowref_core's layout key in signoff/dowref.toml: every deck there runs the
+       extracted core inside the schematic top
+     - closed: iout_range, line_reg and startup met at every corner with the core
+       extracted (CI run; the run's netlists/dowref_core.spice is Magic's extraction,
+       and its note lists the five schematic blocks). The values.csv column
+       "netlist" reads "schematic" for each row, since the rest of the top is schematic
+       by the specification
+   * - case 3
+     - The real-number model had no restart after power-down or forced start
+     - model_match with one restart of each kind
+     - open: the model is not built yet (signoff/pending, model_restart)
+   * - V1
+     - The iout deck probed a device inside dowref_core
+     - iout, linereg, startup and core probe nodes only; device margins in
+       benches/margins.sp, run with ``--schematic`` and by ``make corners``
+     - closed: the four decks measured on the extracted core at every corner (CI run)
+   * - V2
+     - The amplifier's tail left saturation hot; phase margin 51 deg at ss_hot
+     - margins (amplifier tail), loop at every corner, loop with 50 samples at ss_hot
+     - closed: the amplifier's tail 131 mV over VDSsat at ss_hot and 148 mV at sf, 125 C (doc/corners.md, margins); loop_pm 64.6 deg at worst at the locked corners (CI run); 58.7 deg at the crossed ff, -40 C, 1.32 V, 1.3 deg short of the 60 deg design target and not repaired (the row is 45 deg); the operating point found at all 50 samples at ss_hot, 62.7 deg worst (doc/mc.md; the deck's reltol for the point, F12); the systematic offset is described in dowref_amp
+   * - V3
+     - No estimated wire loads in any schematic
+     - analog/dowref_wires.spice, in the analog top and in loop and iq; the core's own
+       wiring from its extraction (749.6 fF, pex)
+     - closed: every deck runs with it (CI run)
+   * - V4
+     - The mismatch figure rested on 30 samples
+     - ``make mc``: iout with 100 samples at each locked corner, the split by block
+     - closed: sigma/mean 3.69 % at tt over 100 samples (95 %: 3.24 to 4.28 %), 3.96 % at ss_cold (to 4.60 %), 2.91 % at ss_hot, 3.08 % at ff_hot (doc/mc.md); the dominant block, dowref_core, was not resized, since the highest 95 % bound, 4.60 %, stays under the 5 % row
+   * - V5
+     - The ATEST cascode left saturation hot at low supply
+     - margins with IOUT and ATEST at 0.7 V at the locked and crossed corners
+     - closed: copies 53.5 mV and cascodes 53.3 mV over VDSsat at least (doc/corners.md,
+       ss_cold and fs_hot_wcs); test_copy_mismatch 0.58 % worst over 30 samples (CI run)
+   * - V6
+     - Every restart overshot about three times
+     - startup and top print the peak of IOUT over its final value
+     - closed (F17): peak over final 1.12 at most on power-up, 1.28 after PD and 1.35 after FS, all at ss_cold (CI run)
+   * - V7
+     - Block benches that nothing ran
+     - ``make corners`` runs blk_ctl at its three corners; blk_out's cases live in
+       tcopy, linereg, margins and pd
+     - closed: blk_ctl 0 errors at tt, ss -40 C and ff 125 C (doc/corners.md)
+   * - W1
+     - The extraction brings back the bipolars' self-heating
+     - the schematic at the kit's selft; iout, startup and loop on the extracted core at
+       ss_cold
+     - closed: all three met at ss_cold with the extracted core (CI run)
+   * - W2
+     - A model refitted on a faulty circuit absorbs the fault
+     - fault C2 through model_match
+     - open: the model and the fault are not built yet (signoff/pending)
+   * - W3
+     - No gated row judged the test copy under mismatch
+     - test_copy_mismatch in CI
+     - closed: 0.58 % worst over 30 samples at ATEST 0.4 and 0.7 V (CI run)
+   * - W4
+     - The style item contradicted the review table
+     - this table keeps its ids; code comments and signoff/pending name no review
+     - closed for the files of this work; the comments of dowref_ctl are still long
+   * - W5
+     - Wire loads outside the core missed the decks that wire cells by hand
+     - loop with and without analog/dowref_wires.spice, extracted core
+     - closed: loop_pm with and without the estimate: tt 72.0 / 72.1, ss_cold 78.9 / 78.9, ss_hot 64.6 / 64.8, ff_hot 74.3 / 74.4 deg (with: CI run; without: signoff sim loop on a copy of commit b3418fe with analog/dowref_wires.spice emptied)
 
-Now: rtl/dowref_tmode.sv sets tsel in modes 10 and 11 and fs in 11, so ATEST carries
-the live copy while the loop is held off. The top bench requires IOUT and ATEST both
-below 0.5 uA while 11 stands, then IOUT within 5 % of its normal value and ATEST
-within 10 % of IOUT 20 us after the next 10.
-
-Status: fixed. top_function 0 mode errors at all four corners (CI run).
-
-Case 2: three rows set on extracted transistors were not tied to the extraction
--------------------------------------------------------------------------------
-
-Held for the plan: the specification sets Iout range, line regulation and start-up on
-extracted transistors, but nothing said that their decks would run the extracted
-dowref_core, so a start-up slowed by wiring capacitance on PG and D1 would not be
-gated.
-
-Now: not run, because dowref_core is not drawn yet. The rule is written in
-signoff/dowref.toml: once the core is drawn, iout, linereg and startup run with the
-extracted dowref_core inside the otherwise schematic top, at every locked condition,
-and the locked limits gate those results.
-
-Status: not built yet; listed in signoff/pending (extracted_rows).
-
-Case 3: the real-number model had no restart after power-down or forced start
------------------------------------------------------------------------------
-
-Held for the plan: a model that counts the start-up delay only from AVDD passing
-1.14 V, and has no fs term, gives full current at once after mode 01 or 11 is left,
-so a load enabled by the model's current would come before the transistors' current.
-
-Now: not run, because the real-number model is not built yet. The rule is in the
-README's list of parts to come: iout zero in pd and in fs; the start-up delay counted
-from the latest of AVDD passing 1.14 V, pd release and fs release; model_match
-compares one restart of each kind with the transistors, not only settled Iout.
-
-Status: not built yet; listed in signoff/pending (model_restart).
+Checked and not adopted in the review of the plan: mismatch at every corner. The
+specification names typical; ``make mc`` records the samples at every locked corner
+without gating them.

@@ -10,26 +10,27 @@ Voltage References without Resistors", after Buck et al.), so the output follows
 test pin, a forced-start check, and a test controller unlocked by a 16-bit key from the
 wafer tester.
 
-Status: the whole circuit is built as first-cut transistors (schematic) with the
-controller as RTL, and every transistor row of the specification has its bench. The
-core is not drawn yet; the real-number model, the controller's own benches and its
-OpenROAD flow come later. The sign-off ends SIGNOFF OPEN: what is not met or not built
-yet is listed in signoff/pending, which CI prints.
+Status: the whole circuit is built as transistors with the controller as RTL; the core
+(the npn13G2 array, the NMOS pair, the PMOS mirror and C_PG) is drawn, passes DRC and
+LVS, and runs extracted in every deck of the sign-off. The real-number model, the
+controller's own benches and its OpenROAD flow come later. The sign-off of the drawn
+core ends SIGNOFF PASS; the whole ends SIGNOFF OPEN, with what is not met or not built
+yet listed in signoff/pending, which CI prints.
 
 ## Block diagram
 
 ```
  AVDD ──┬─────────────────┬──────────────────┬──────────────────┬──────────────┐
         │                 │                  │                  │              │
-  dowref_start       dowref_amp         dowref_core         dowref_out     dowref_ctl ── DVDD
-  PMOS sense copy    5T, NMOS pair      Q1 (16 npn13G2)     PMOS copies    level shifters
-  against a long     D1 against VB2,    Q2 (128 npn13G2)    behind LV      DVDD to AVDD,
-  NMOS sink; NOR  ─▶ drives PG       ─▶ M1 (2 units), M2 ─▶ cascodes:      DVDD sense
-  kick on PG         (tail from NB)     (4 units), PMOS     IOUT always,   (normal mode
-        ▲                 ▲             mirror M3..M7 on    ATEST in 10    while DVDD is
-        │                 │ NB          PG; C_PG PG to D1   and 11         low)
-        │                 │                 │ NT NR VB2 VE      ▲              ▲ pd tsel fs
-        │                 └──── dowref_bias: M8 (replica of M2), M9:M10 = 1:2, VE switch
+  dowref_start       dowref_amp         dowref_core (drawn) dowref_out     dowref_ctl ── DVDD
+  PMOS sense copy    5T, NMOS pair      Q1 (16 npn13G2)     half unit ─▶   level shifters
+  against a long     D1 against VB2,    Q2 (128 npn13G2)    NMOS 1:1 ─▶    DVDD to AVDD,
+  NMOS sink; NOR  ─▶ drives PG;      ─▶ M1 (2 units), M2 ─▶ PO (W/L 30) ─▶ DVDD sense
+  kick on PG         tail from its      (4 units), PMOS     cascoded       (normal mode
+        ▲            own PG copy        mirror M3..M7 on    copies: IOUT,  while DVDD is
+        │                               PG; C_PG PG to D1   ATEST in 10/11 low)
+        │                                   │ NT NR VB2 VE      ▲              ▲ pd tsel fs
+        │                 dowref_bias: M8 (replica of M2), M9:M10 = 1:2, VE switch
         └──────── PD/PDB, FS/FSB, TEN/TENB (AVDD level) from dowref_ctl ───┘
                                                                  dowref_tmode (RTL, DVDD)
                                                                  TCK, TDI, RST_N
@@ -37,22 +38,24 @@ yet is listed in signoff/pending, which CI prints.
 
 | file | what |
 |---|---|
-| analog/dowref_core.spice | the npn13G2 array (3x3 cells of sixteen instances, Q1 the middle cell), the NMOS pair M1/M2, the PMOS mirror M3 to M7, C_PG |
+| analog/dowref_core.spice | the npn13G2 array (3x3 cells of sixteen, Q1 the middle cell), the NMOS pair M1/M2, the PMOS mirror M3 to M7, C_PG |
 | analog/dowref_bias.spice | M8 (replica of M2), the tail mirror M9:M10, the power-down and forced-start switches, the emitter switch VE |
-| analog/dowref_amp.spice | the five-transistor error amplifier that holds V(D1) = V(VB2) |
+| analog/dowref_amp.spice | the five-transistor error amplifier that holds V(D1) = V(VB2), and its tail bias |
 | analog/dowref_start.spice | the start-up: sense copy, long NMOS sink, NOR, kick |
-| analog/dowref_out.spice | the cascoded IOUT and ATEST copies and their cascode bias |
+| analog/dowref_out.spice | the re-mirror onto PO, the cascoded IOUT and ATEST copies and their cascode bias |
 | analog/dowref_ctl.spice | level shifters and the DVDD sense |
-| analog/dowref.spice | the analog top that wires the six cells |
-| rtl/dowref_tmode.sv | the test controller (key, mode register, received-bit counter, reset release on TCK) |
-| rtl/dowref_tmode_cosim.sv | the d_cosim wrapper (one input vector, one output vector) |
-| benches/*.sp | one plain ngspice deck a row: iout, linereg, startup, iq, pd, tcopy, psrr, loop, top; blk_* are block decks |
-| signoff/dowref.toml | the cells and benches; it includes signoff/dowref.limits.toml, the project's equal copy of the locked rows |
+| analog/dowref.spice, analog/dowref_wires.spice | the analog top that wires the six cells; the estimated wiring outside the drawn core |
+| layout/dowref_core.py | the drawn core (klayout.db, the kit's npn13G2 cell and PCells) |
+| layout/rules.py | the project's own measure of LU.b and the wide-metal spacing, which the kit's deck misses in part; tests in tests/test_rules.py |
+| rtl/dowref_tmode.sv, rtl/dowref_tmode_cosim.sv | the test controller and its d_cosim wrapper |
+| benches/*.sp | plain ngspice decks: one a row (iout, linereg, startup, iq, pd, tcopy, psrr, loop, top), core for the drawn core's row, margins (device margins, schematic only), blk_* block decks |
+| benches/crossed.toml | the crossed corners of `make corners` |
+| signoff/dowref.toml, signoff/dowref_core.toml | the sign-off configurations; each includes the project's equal copy of its locked limits |
 | signoff/pending | what is not met or not built yet, with its best figure and reason |
-| docs/review.md | the review table (design review R1 to R9) |
-| doc/design_review.rst | the second review's cases 1 to 3, with what held for the plan and their status |
-| docs/failures.md | each design failure met, with cause and fix |
-| docs/attempts/ | recorded attempts on rows that were missed |
+| tests/faults/ | planted faults (patches), each starting with "deliberate test bug" |
+| doc/design_review.rst | the review table: every finding with the test or run that shows it |
+| doc/failures.md, doc/attempts/ | each design failure met, with cause and fix; attempts on missed rows |
+| doc/corners.md, doc/mc.md | the recorded crossed corners and mismatch runs (generated) |
 
 ## Tools the project needs
 
@@ -61,13 +64,18 @@ yet is listed in signoff/pending, which CI prints.
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
   pending list.
 - ngspice 45 with its d_cosim Icarus shim (ivlng.so), Icarus Verilog 13, the IHP SG13G2
-  kit under PDK_ROOT, GNU make, python3.
+  kit under PDK_ROOT, Python with the klayout module (PYTHON_EXE), GNU make, python3.
 
 ## Set-up commands
 
 ```
-make typ     # the main job: the rows' benches at tt (pd at ff_hot), then a table
-make test    # the tests: build, then `signoff run` whole on each configuration in signoff/
+make typ      # the rows' benches at tt (pd at ff_hot), then a table
+make test     # the tests: build (the controller, the drawn core and its rule check),
+              # the rule script's tests, then `signoff run` whole on each configuration
+make layout   # build/gds/dowref_core.gds, doc/dowref_core_layout.png, the rule check
+make lvs      # signoff's LVS of the drawn core;  make pex: its extraction
+make corners  # the crossed corners, recorded in doc/corners.md (not gated)
+make mc       # mismatch at every locked corner and by block, recorded in doc/mc.md
 ```
 
 `.ci/run` installs what is missing, runs `make test` with an empty HOME, prints
@@ -76,68 +84,74 @@ corner: `signoff sim signoff/dowref.toml BENCH --corner tt`.
 
 ## Results
 
-Run: clean-clone CI of commit 5eb221b, 2026-12-24 (`.ci/run` with an empty HOME,
-`signoff run signoff/dowref.toml` at tt, ss_cold, ss_hot and ff_hot; 3 min 1 s on 8
-cores; SIGNOFF OPEN). All
-figures are schematic; the rows set on extracted transistors are not yet run on them
-(signoff/pending, core_layout and extracted_rows).
+Run: clean-clone CI of commit 45e6240, 2026-12-25 (`.ci/run` with an empty HOME: `make
+test`, then `signoff run` on signoff/dowref.toml and signoff/dowref_core.toml at tt,
+ss_cold, ss_hot and ff_hot; 13 min 24 s on 8 cores). dowref.toml ends SIGNOFF OPEN (10
+of 15 rows met; the five open rows are the parts not built yet), dowref_core.toml ends
+SIGNOFF PASS. In every row the core is Magic's extraction of the drawn dowref_core and
+the other five blocks are schematic, with the estimated wiring of
+analog/dowref_wires.spice (signoff's values.csv labels such a row "schematic", since
+part of it is).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| iout_range | 6.5 to 14 uA | 8.18 to 10.45 uA | least at ss_hot, 125 C, 1.14 V | met (schematic) |
-| line_reg | ≤ 2 % | 1.55 % worst (tt 0.12, ss_cold 1.23, ss_hot 1.52) | ff_hot | met (schematic) |
-| mismatch_sigma | ≤ 5 % | 4.02 % | tt, 30 samples | met |
-| startup | ≤ 20 us | 9.04 us worst (1 us / 100 us ramps: tt 2.23 / 0, ss_cold 3.86 / 0, ss_hot 9.04 / 0.58, ff_hot 7.73 / 1.72) | ss_hot, 1 us ramp | met (schematic) |
-| iq | ≤ 90 uA | 55.35 uA | tt, 1.2 V, 27 C | met |
-| pd_current | ≤ 200 nA | 81.7 nA | ff_hot, 125 C | met |
-| test_copy | ≤ 3 % | 0.089 % worst | ss_hot | met |
-| top_function | 0 mode errors | 0 | every corner | met |
-| loop_pm | ≥ 45 deg | 51.2 deg worst (tt 73.1, ss_cold 69.1, ff_hot 74.5) | ss_hot | met |
-| psrr_1meg (stretch) | ≥ 40 dB | −0.51 dB worst (tt 0.17, ss_cold 0.24, ff_hot 4.54) | ss_hot | not met (pending; docs/failures.md, F8) |
+| iout_range | 6.5 to 14 uA | 8.99 to 10.94 uA | least at ss_hot, -40 C, 1.32 V | met (core extracted) |
+| line_reg | ≤ 2 % | 1.36 % worst (tt 0.32, ss_cold 0.23, ff_hot 1.22) | ss_hot | met (core extracted) |
+| mismatch_sigma | ≤ 5 % | 3.08 % | tt, 30 samples | met (core extracted) |
+| startup | ≤ 20 us | 12.24 us worst (1 us ramps: tt 4.64, ss_cold 2.55, ss_hot 11.56; 100 us ramps 0) | ff_hot, 1 us ramp | met (core extracted) |
+| iq | ≤ 90 uA | 67.55 uA | tt, 1.2 V, 27 C | met (core extracted) |
+| pd_current | ≤ 200 nA | 163.5 nA | ff_hot, 125 C | met (core extracted) |
+| test_copy | ≤ 3 % | 0.031 % worst | ss_hot, ATEST 0.7 V | met (core extracted) |
+| test_copy_mismatch | ≤ 3 % every sample | 0.58 % worst | tt, 30 samples, ATEST 0.7 V | met (core extracted) |
+| top_function | 0 mode errors | 0 | every corner | met (core extracted) |
+| loop_pm | ≥ 45 deg | 64.6 deg worst (tt 72.0, ss_cold 78.9, ff_hot 74.3) | ss_hot | met (core extracted) |
+| psrr_1meg (stretch) | ≥ 40 dB | 5.77 dB worst (tt 6.94, ss_hot 12.3, ff_hot 13.2) | ss_cold | not met (pending; doc/failures.md, F8) |
+| core_iout (dowref_core.toml) | 6.5 to 14 uA | 9.06 to 10.34 uA | least at ss_cold | met (core extracted; DRC 0, LVS match, fault L1 caught) |
 | model_match, tmode_bench, tmode_reset, flow_violations, flow_slack | | | | not built yet (pending) |
 
-## Measured margins at tt (schematic)
+The peak of IOUT over its final value (V6 of the review table), same run: 1.12 at most
+on power-up (ss_cold, 1 us ramp), 1.28 after power-down and 1.35 after the forced start
+(ss_cold).
 
-Run: the tt runs of iout and iq in the CI run above (commit 5eb221b), read from their
-logs. IOUT at 0.55 V.
+Recorded, not gated (doc/corners.md, doc/mc.md, with their runs): every row met at the
+fifteen crossed corners of `make corners`, with the copies and cascodes at least 53 mV
+over VDSsat and loop_pm 58.7 deg at worst (ff, -40 C, 1.32 V); Iout sigma/mean 3.69 % at
+tt over 100 samples (95 %: 3.24 to 4.28 %) and 3.96 % at ss_cold (to 4.60 %).
 
-| margin (design review) | -40 C, 1.14 V | 27 C, 1.14 V | 27 C, 1.32 V | 125 C, 1.14 V | plan's estimate |
-|---|---|---|---|---|---|
-| VB1 | 747 mV | 655 mV | 655 mV | 502 mV | near 0.9 V at -40 C (hbt wcs) |
-| V(NT) (R3) | 376 mV | 299 mV | 298 mV | 195 mV | near 0.1 V at 125 C |
-| V(D1) − V(VB2) (R1) | −9.8 mV | −13.0 mV | −10.6 mV | −14.5 mV | 0 (forced by the amplifier) |
-| VSD of M5 (AVDD − VB1) | 393 mV | 485 mV | 665 mV | 638 mV | |
-| VSD of M5 over the kit's VDSsat | 162 mV | 209 mV | 390 mV | 329 mV | |
-| tail-ratio error, M10 against 2·M9 (R3) | 0.06 % | 0.06 % | 0.06 % | −0.72 % | M9/M10 may be in triode |
+## Measured margins at tt (core extracted)
 
-V(D1) − V(VB2) is the amplifier's systematic offset (its cause has not been split out
-yet); it moves the VSD of M3 by 10 to 15 mV against M4 and M6. Its own effect on Iout has
-not been measured apart; it is inside every Iout figure above. Over the 30 mismatch
-samples at tt, 1.2 V, 27 C its sigma is 3.0 mV.
+Run: the tt runs of iout and iq in the CI run above, read from their logs. IOUT at 0.55 V.
 
-Quiescent current by block, tt, 1.2 V, 27 C (iq deck; the delivered IOUT excluded,
-ATEST off):
+| margin | -40 C, 1.14 V | 27 C, 1.14 V | 27 C, 1.32 V | 125 C, 1.14 V |
+|---|---|---|---|---|
+| VB1 | 748 mV | 655 mV | 655 mV | 506 mV |
+| V(NT) | 374 mV | 297 mV | 297 mV | 188 mV |
+| V(D1) − V(VB2), the amplifier's systematic offset | −5.6 mV | −6.5 mV | −5.0 mV | −7.6 mV |
+| VSD of M5 (AVDD − VB1) | 392 mV | 485 mV | 665 mV | 634 mV |
+| V(VB2) − V(NR): M7's VSD over M4's | 300 mV | 184 mV | 185 mV | −14 mV |
+| the amplifier's tail node | 433 mV | 384 mV | 391 mV | 317 mV |
 
-| block | Iq | plan's budget |
-|---|---|---|
-| dowref_core (mirror branches M3, M4, M6, M5, M7; the bias and pair currents flow in them) | 51.09 uA | 50 uA |
-| dowref_bias (draws nothing from AVDD itself) | 0 uA | in the core's figure |
-| dowref_amp | 1.08 uA | 4 uA |
-| dowref_start | 0.41 uA | ≤ 1 uA |
-| dowref_out (cascode bias legs) | 2.76 uA | 5 uA |
-| dowref_ctl | 3.3 nA | 0 static |
-| total (row iq, limit 90 uA) | 55.35 uA | 60 uA (est.) |
+Device margins over the kit's VDSsat come from benches/margins.sp, run on the schematic
+by `make corners` (doc/corners.md).
+
+Quiescent current by block, tt, 1.2 V, 27 C (iq deck; the delivered IOUT excluded, ATEST
+off):
+
+| block | Iq |
+|---|---|
+| dowref_core (the mirror branches; the bias and pair currents flow in them) | 52.28 uA |
+| dowref_bias (draws nothing from AVDD itself) | 0 uA |
+| dowref_amp (its tail and tail bias) | 1.52 uA |
+| dowref_start | 0.41 uA |
+| dowref_out (half unit, PO branch, cascode bias) | 13.34 uA |
+| dowref_ctl | 3.3 nA |
+| total (row iq, limit 90 uA) | 67.55 uA |
 
 ## Parts to come, with the rules they must keep
 
-- The drawn dowref_core (a klayout.db script: the 3x3 npn13G2 array in common centroid,
-  Q1 in the middle; M1/M2 as common-centroid unit fingers; the PMOS mirror interdigitated
-  with dummies), extracted. Its layout key goes into signoff/dowref.toml so that iout,
-  linereg and startup run the extracted core inside the otherwise schematic top at every
-  locked condition, gated by the locked limits (second review, case 2).
 - The real-number model: iout is zero in power-down and while fs stands; the start-up
   delay counts from the latest of AVDD passing 1.14 V, pd release and fs release;
   model_match compares one restart of each kind with the transistors, beside the settled
-  Iout (second review, case 3).
-- tmode_bench and tmode_reset around the controller, the OpenROAD flow script, the four
-  planted faults, `make corners` and `make mc`.
+  Iout, and the fit does not see the output copies or the level shifters.
+- tmode_bench and tmode_reset around the controller, the OpenROAD flow script, the
+  faults C1, C2 and D1, the datasheet.
