@@ -6,7 +6,7 @@ XM8a NR VB2 n9 VSS sg13_lv_nmos w=18u l=16u ng=2
 XM8b NR VB2 n9 VSS sg13_lv_nmos w=18u l=16u ng=2
 XM8c NR VB2 n9 VSS sg13_lv_nmos w=18u l=16u ng=2
 XM8d NR VB2 n9 VSS sg13_lv_nmos w=18u l=16u ng=2
-* tail mirror 1:2, unit 12u/24u: strong inversion and 288 um2 a unit for matching
+* tail mirror 1:2, unit 24u/24u: W/L 1 keeps NR low hot (doc/failures.md, F16), 576 um2 for matching
 XM9   n9 NB VSS VSS sg13_lv_nmos w=24u l=24u ng=4
 XM10a NT NB VSS VSS sg13_lv_nmos w=24u l=24u ng=4
 XM10b NT NB VSS VSS sg13_lv_nmos w=24u l=24u ng=4

@@ -1,19 +1,19 @@
 * IOUT and ATEST. The core's unit (W/L 2.5) sits near 0.3 V of VDSsat hot, too much to
-* cascode under 0.44 V, so a half unit is mirrored once more onto PO, a W/L 30 diode;
+* cascode under 0.44 V, so a half unit is mirrored once more onto PO, a diode at the copies' density;
 * the copies on PO and their cascodes then each sit 50 mV or more over VDSsat with the
 * pin at 0.7 V, 1.14 V, 125 C (doc/failures.md).
 .subckt dowref_out VDD VSS PG IOUT ATEST TEN TENB PD PDB
 * half a unit, I/2; its VSD follows AVDD as the core's do
 XMH   nd    PG   VDD VDD sg13_lv_pmos w=10u l=8u
-* NMOS 1:1, L 48u: XNC's VDS follows AVDD through PO while XND's does not, so
-* its output conductance is what line_reg sees (+0.2 % at ss_hot)
+* NMOS 1:1, L 48u: XNC's VDS follows AVDD through PO while XND's does not, so its
+* output conductance reaches line_reg
 XND   nd    nd   VSS VSS sg13_lv_nmos w=8u l=48u
 XNC   pk    nd   VSS VSS sg13_lv_nmos w=8u l=48u
 * PO's path to VSS cut in PD: the long NMOS leaks over 100 nA off at ff, 125 C
 XNPS  po    PDB  pk  VSS sg13_lv_nmos w=2u l=0.13u
 * PO diode at I/2: half of a copy
 XPO   po    po   VDD VDD sg13_lv_pmos w=60u l=4u ng=6
-* copies 120u/4u in 10 um fingers (the kit's PMOS model bends above about 15 um a finger)
+* copies W/L 30 in 10 um fingers (the kit's PMOS model bends above about 15 um a finger)
 XMCO  XO    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
 XMCT  XT    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
 * cascodes: W/L 320, weak inversion, VDSsat near its 0.14 V floor at 125 C
@@ -28,7 +28,7 @@ XMNS  VB    NG   VSS VSS sg13_lv_nmos w=2u l=8u
 * a unit at an eighth of its saturated current: VSD a fraction of the unit's VDSsat
 XMBT  YB    PG   VDD VDD sg13_lv_pmos w=20u l=8u ng=2
 * diode in strong inversion: W sets the split of 0.44 V between copy and cascode
-* (+0.3u is about -6 mV on the copy); 50 mV or more on each at the crossed corners
+* (+0.3u is about -4 mV on the copy); 50 mV or more on each at the crossed corners
 XMBR  VB    VB   YB  VDD sg13_lv_pmos w=3.35u l=4u
 
 * power-down: PO, VB cut off and the cascode gates lifted to VDD
