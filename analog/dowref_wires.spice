@@ -17,7 +17,7 @@ Cw_fs    fs   VSS 35f
 Cw_fsb   fsb  VSS 35f
 Cw_ten   ten  VSS 25f
 Cw_tenb  tenb VSS 25f
-* inside the blocks not drawn yet
+* inside the blocks not drawn yet: every net, local wires of a few um
 Cw_na    xamp.na   VSS 3f
 Cw_cs    xamp.cs   VSS 3f
 Cw_tb    xamp.tb   VSS 3f
@@ -32,3 +32,29 @@ Cw_xt    xout.xt   VSS 8f
 Cw_vcp   xout.vcp  VSS 10f
 Cw_vcpt  xout.vcpt VSS 10f
 Cw_vb    xout.vb   VSS 3f
+Cw_ct    xamp.ct   VSS 2f
+Cw_nb1   xbias.nb1 VSS 2f
+Cw_l1    xstart.l1 VSS 2f
+Cw_l2    xstart.l2 VSS 2f
+Cw_l3    xstart.l3 VSS 2f
+Cw_n1    xstart.n1 VSS 1f
+Cw_n2    xstart.n2 VSS 1f
+Cw_k1    xstart.k1 VSS 1f
+Cw_pk    xout.pk   VSS 2f
+Cw_ng    xout.ng   VSS 3f
+Cw_yb    xout.yb   VSS 3f
+Cw_ctl_s     xctl.s      VSS 2f
+Cw_ctl_en    xctl.en     VSS 2f
+Cw_ctl_sp    xctl.sp     VSS 2f
+Cw_ctl_pd_ib xctl.pd_ib  VSS 2f
+Cw_ctl_pd_a  xctl.pd_a   VSS 2f
+Cw_ctl_pd_q  xctl.pd_q   VSS 2f
+Cw_ctl_pd_m  xctl.pd_m   VSS 2f
+Cw_ctl_ts_ib xctl.ts_ib  VSS 2f
+Cw_ctl_ts_a  xctl.ts_a   VSS 2f
+Cw_ctl_ts_q  xctl.ts_q   VSS 2f
+Cw_ctl_ts_m  xctl.ts_m   VSS 2f
+Cw_ctl_fs_ib xctl.fs_ib  VSS 2f
+Cw_ctl_fs_a  xctl.fs_a   VSS 2f
+Cw_ctl_fs_q  xctl.fs_q   VSS 2f
+Cw_ctl_fs_m  xctl.fs_m   VSS 2f
