@@ -5,7 +5,7 @@ Every finding of the three reviews, with the test or run that shows it and its s
 the review of the plan (R1 to R9), the second review of the plan (cases 1 to 3), the
 review of the first cut (V1 to V7) and the review of the plan for the drawn core (W1 to
 W5). "CI run" is the clean-clone run of ``.ci/run`` that the README quotes
-(commit 45e6240, ``signoff run`` on signoff/dowref.toml at tt, ss_cold, ss_hot and ff_hot
+(commit c32a0d9, ``signoff run`` on signoff/dowref.toml at tt, ss_cold, ss_hot and ff_hot
 with dowref_core extracted, and on signoff/dowref_core.toml). ``make corners`` and
 ``make mc`` are recorded in doc/corners.md and doc/mc.md with their runs. Failure notes
 F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partly, open
@@ -28,7 +28,7 @@ F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partl
      - No compensation; a second high-impedance pole at D1
      - loop and startup at every corner
      - closed with C_PG across M3 (F2): loop_pm 72.0, 78.9, 64.6 and 74.3 deg at tt, ss_cold, ss_hot, ff_hot
-       (CI run); startup 12.24 us worst (CI run)
+       (CI run); startup 12.20 us worst (CI run)
    * - R3
      - Tail room hot against headroom cold
      - iout prints V(NT); benches/margins.sp prints the tail-ratio error (schematic);
@@ -103,7 +103,7 @@ F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partl
    * - V6
      - Every restart overshot about three times
      - startup and top print the peak of IOUT over its final value
-     - closed (F17): peak over final 1.12 at most on power-up, 1.28 after PD and 1.35 after FS, all at ss_cold (CI run)
+     - closed (F17): peak over final 1.13 at most on power-up, 1.27 after PD and 1.35 after FS, all at ss_cold (CI run)
    * - V7
      - Block benches that nothing ran
      - ``make corners`` runs blk_ctl at its three corners; blk_out's cases live in

@@ -84,9 +84,9 @@ corner: `signoff sim signoff/dowref.toml BENCH --corner tt`.
 
 ## Results
 
-Run: clean-clone CI of commit 45e6240, 2026-12-25 (`.ci/run` with an empty HOME: `make
+Run: clean-clone CI of commit c32a0d9, 2026-12-25 (`.ci/run` with an empty HOME: `make
 test`, then `signoff run` on signoff/dowref.toml and signoff/dowref_core.toml at tt,
-ss_cold, ss_hot and ff_hot; 13 min 24 s on 8 cores). dowref.toml ends SIGNOFF OPEN (10
+ss_cold, ss_hot and ff_hot; 13 min 5 s on 8 cores). dowref.toml ends SIGNOFF OPEN (10
 of 15 rows met; the five open rows are the parts not built yet), dowref_core.toml ends
 SIGNOFF PASS. In every row the core is Magic's extraction of the drawn dowref_core and
 the other five blocks are schematic, with the estimated wiring of
@@ -98,19 +98,19 @@ part of it is).
 | iout_range | 6.5 to 14 uA | 8.99 to 10.94 uA | least at ss_hot, -40 C, 1.32 V | met (core extracted) |
 | line_reg | ≤ 2 % | 1.36 % worst (tt 0.32, ss_cold 0.23, ff_hot 1.22) | ss_hot | met (core extracted) |
 | mismatch_sigma | ≤ 5 % | 3.08 % | tt, 30 samples | met (core extracted) |
-| startup | ≤ 20 us | 12.24 us worst (1 us ramps: tt 4.64, ss_cold 2.55, ss_hot 11.56; 100 us ramps 0) | ff_hot, 1 us ramp | met (core extracted) |
+| startup | ≤ 20 us | 12.20 us worst (1 us ramps: tt 4.61, ss_cold 2.49, ss_hot 11.54; 100 us ramps 0) | ff_hot, 1 us ramp | met (core extracted) |
 | iq | ≤ 90 uA | 67.55 uA | tt, 1.2 V, 27 C | met (core extracted) |
 | pd_current | ≤ 200 nA | 163.5 nA | ff_hot, 125 C | met (core extracted) |
 | test_copy | ≤ 3 % | 0.031 % worst | ss_hot, ATEST 0.7 V | met (core extracted) |
 | test_copy_mismatch | ≤ 3 % every sample | 0.58 % worst | tt, 30 samples, ATEST 0.7 V | met (core extracted) |
 | top_function | 0 mode errors | 0 | every corner | met (core extracted) |
 | loop_pm | ≥ 45 deg | 64.6 deg worst (tt 72.0, ss_cold 78.9, ff_hot 74.3) | ss_hot | met (core extracted) |
-| psrr_1meg (stretch) | ≥ 40 dB | 5.77 dB worst (tt 6.94, ss_hot 12.3, ff_hot 13.2) | ss_cold | not met (pending; doc/failures.md, F8) |
+| psrr_1meg (stretch) | ≥ 40 dB | 5.73 dB worst (tt 6.90, ss_hot 12.2, ff_hot 13.2) | ss_cold | not met (pending; doc/failures.md, F8) |
 | core_iout (dowref_core.toml) | 6.5 to 14 uA | 9.06 to 10.34 uA | least at ss_cold | met (core extracted; DRC 0, LVS match, fault L1 caught) |
 | model_match, tmode_bench, tmode_reset, flow_violations, flow_slack | | | | not built yet (pending) |
 
-The peak of IOUT over its final value (V6 of the review table), same run: 1.12 at most
-on power-up (ss_cold, 1 us ramp), 1.28 after power-down and 1.35 after the forced start
+The peak of IOUT over its final value (V6 of the review table), same run: 1.13 at most
+on power-up (ss_cold, 1 us ramp), 1.27 after power-down and 1.35 after the forced start
 (ss_cold).
 
 Recorded, not gated (doc/corners.md, doc/mc.md, with their runs): every row met at the

@@ -150,7 +150,7 @@ With the pair at 16u/4u and the load at 8u/16u (for more loop gain), loop_pm fel
 The re-mirror's long NMOS (off at VGS 0) and the amplifier's wide tail leaked: by block,
 out 126 nA and amp 125 nA at ff, 125 C, 1.32 V (iq deck with PD_D high). Fix: a
 minimum-length switch on PDB in series with each, and PO pulled to VDD in PD. Result
-163.5 nA (pd at ff_hot, clean-clone CI of commit 45e6240); the design budget of 100 nA is
+163.5 nA (pd at ff_hot, clean-clone CI of commit c32a0d9); the design budget of 100 nA is
 not met, the row's 200 nA is.
 
 ## F16 line_reg 1.8 to 1.9 % at the hot corners
