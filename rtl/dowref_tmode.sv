@@ -1,16 +1,3 @@
-// dowref_tmode: tester-keyed test-mode controller for the bias reference.
-// TDI is shifted in on rising TCK. A mode loads only when the last 18 bits
-// received since the last clear are the 16-bit key followed by a 2-bit mode
-// (both MSB first); the load clears the shift register and the bit counter.
-// Any other sequence leaves the mode as it stands. RST_N low forces the
-// normal mode at once; its release is synchronised to TCK by two flip-flops.
-//   mode 00 normal       pd=0 tsel=0 fs=0
-//   mode 01 power-down   pd=1
-//   mode 10 route        tsel=1 (the copy of the output current to ATEST)
-//   mode 11 forced start fs=1 and tsel=1: the loop is held dead while ATEST
-//                        carries the live copy, so a tester sees it stop
-// pd, tsel and fs are flip-flop outputs, low in reset.
-
 module dowref_tmode (
     input  logic tck,
     input  logic tdi,
@@ -32,14 +19,14 @@ module dowref_tmode (
     logic rst_core_n;
     assign rst_core_n = rst_sync[1];
 
-    logic [NBITS-1:0] sr;      // newest bit in sr[0]
+    logic [NBITS-2:0] sr;      // the 17 bits before this edge's, newest in sr[0]
     logic [4:0]       cnt;     // bits since the last clear, saturates at 18
 
     // this edge's shift, and the count after it
     logic [NBITS-1:0] sr_nxt;
     logic [4:0]       cnt_nxt;
     logic             load;
-    assign sr_nxt  = {sr[NBITS-2:0], tdi};
+    assign sr_nxt  = {sr, tdi};
     assign cnt_nxt = (cnt == 5'(NBITS)) ? cnt : cnt + 5'd1;
     // the counter gates the compare, so a key with leading zeros still needs all 18 bits
     assign load    = (cnt_nxt == 5'(NBITS)) && (sr_nxt[NBITS-1:2] == KEY);
@@ -58,7 +45,7 @@ module dowref_tmode (
             tsel <=  sr_nxt[1];                 // modes 10 and 11
             fs   <= (sr_nxt[1:0] == 2'b11);
         end else begin
-            sr   <= sr_nxt;
+            sr   <= sr_nxt[NBITS-2:0];
             cnt  <= cnt_nxt;
         end
 

@@ -1,11 +1,7 @@
-// dowref_tmode_cosim: top level for ngspice d_cosim (Icarus, ivlng).
-// One input and one output vector. d_cosim maps the first node of an
-// instance vector to the port's MSB, so the instance reads
-//   a... [rst_n tdi tck] [fs tsel pd] model
-// The time unit must be set for the ivlng shim; 1 ns matches the 200 ns TCK.
-
+// ngspice's ivlng shim needs a time unit
 `timescale 1ns / 1ns
 
+// d_cosim puts the first node of an instance vector on the port's MSB
 module dowref_tmode_cosim (
     input  [2:0] din,     // {rst_n, tdi, tck}
     output [2:0] dout     // {fs, tsel, pd}
