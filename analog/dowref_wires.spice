@@ -46,15 +46,15 @@ Cw_yb    xout.yb   VSS 3f
 Cw_ctl_s     xctl.s      VSS 2f
 Cw_ctl_en    xctl.en     VSS 2f
 Cw_ctl_sp    xctl.sp     VSS 2f
-Cw_ctl_pd_ib xctl.pd_ib  VSS 2f
-Cw_ctl_pd_a  xctl.pd_a   VSS 2f
-Cw_ctl_pd_q  xctl.pd_q   VSS 2f
-Cw_ctl_pd_m  xctl.pd_m   VSS 2f
-Cw_ctl_ts_ib xctl.ts_ib  VSS 2f
-Cw_ctl_ts_a  xctl.ts_a   VSS 2f
-Cw_ctl_ts_q  xctl.ts_q   VSS 2f
-Cw_ctl_ts_m  xctl.ts_m   VSS 2f
-Cw_ctl_fs_ib xctl.fs_ib  VSS 2f
-Cw_ctl_fs_a  xctl.fs_a   VSS 2f
-Cw_ctl_fs_q  xctl.fs_q   VSS 2f
-Cw_ctl_fs_m  xctl.fs_m   VSS 2f
+Cw_ctl_pd_ib xctl.xpd.ib  VSS 2f
+Cw_ctl_pd_a  xctl.xpd.a   VSS 2f
+Cw_ctl_pd_q  xctl.xpd.q   VSS 2f
+Cw_ctl_pd_m  xctl.xpd.m   VSS 2f
+Cw_ctl_ts_ib xctl.xts.ib  VSS 2f
+Cw_ctl_ts_a  xctl.xts.a   VSS 2f
+Cw_ctl_ts_q  xctl.xts.q   VSS 2f
+Cw_ctl_ts_m  xctl.xts.m   VSS 2f
+Cw_ctl_fs_ib xctl.xfs.ib  VSS 2f
+Cw_ctl_fs_a  xctl.xfs.a   VSS 2f
+Cw_ctl_fs_q  xctl.xfs.q   VSS 2f
+Cw_ctl_fs_m  xctl.xfs.m   VSS 2f

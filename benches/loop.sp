@@ -7,11 +7,16 @@
 * operating point is a false solution and no figure is printed.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
+.include sg13g2_stdcell.spice
 Va   avdd   0 dc {vdd} pwl(0 0 10u {vdd})
 Vd   dvdd   0 dc {dvdd} pwl(0 0 10u {dvdd})
-Vpd  pd_d   0 0
-Vts  tsel_d 0 0
-Vfs  fs_d   0 0
+Vpd  pd_in   0 0
+Vts  tsel_in 0 0
+Vfs  fs_in   0 0
+* PD_D, TSEL_D, FS_D from the kit's buffers on DVDD
+Xbpd pd_d   pd_in   dvdd 0 sg13g2_buf_1
+Xbts tsel_d tsel_in dvdd 0 sg13g2_buf_1
+Xbfs fs_d   fs_in   dvdd 0 sg13g2_buf_1
 Vio  iout   0 0.55
 Vat  atest  0 0.55
 Xctl   avdd dvdd 0 pd_d tsel_d fs_d pd pdb ten tenb fs fsb dowref_ctl
@@ -46,6 +51,7 @@ ac dec 40 100 1g
 let lg = -1/(1-1/(2*(ac1.ix1*v(pgx)-ac1.vx1*i(Vi))+ac1.vx1+i(Vi)))
 let lg_db = db(lg)
 let lg_ph = 180/pi*cph(lg)
+wrdata loop_gain.txt lg_db lg_ph
 meas ac lg0_db find lg_db at=100
 meas ac fc when lg_db=0 fall=1
 meas ac phc find lg_ph when lg_db=0 fall=1

@@ -1,12 +1,17 @@
 * dowref margins: VDS over the kit's VDSsat and branch currents, IOUT and ATEST at 0.7 V
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
+.include sg13g2_stdcell.spice
 .include analog/dowref.spice
 Va   avdd   0 pwl(0 0 10u {vdd})
 Vd   dvdd   0 pwl(0 0 10u {dvdd})
-Vpd  pd_d   0 0
-Vts  tsel_d 0 pwl(0 0 10u {dvdd})
-Vfs  fs_d   0 0
+Vpd  pd_in   0 0
+Vts  tsel_in 0 pwl(0 0 10u {dvdd})
+Vfs  fs_in   0 0
+* PD_D, TSEL_D, FS_D from the kit's buffers on DVDD
+Xbpd pd_d   pd_in   dvdd 0 sg13g2_buf_1
+Xbts tsel_d tsel_in dvdd 0 sg13g2_buf_1
+Xbfs fs_d   fs_in   dvdd 0 sg13g2_buf_1
 Vio  iout   0 0.7
 Vat  atest  0 0.7
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref

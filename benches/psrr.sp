@@ -1,20 +1,21 @@
 * dowref psrr: relative rejection of IOUT at 1 MHz, (dVDD/VDD)/(dIout/Iout)
-* Measured in the time domain: AVDD ramps up in 1 us (with a 10 us ramp the first
-* start-up left the ss_hot loop still creeping at 60 us, doc/failures.md F5) and the
-* loop settles, then a 10 mV, 1 MHz sine rides on AVDD from 60 us; the peak-to-peak
-* IOUT over ten periods (70 to 80 us) against the 20 mV peak-to-peak of AVDD gives
-* the rejection. A transient needs no operating point (which the kit's bipolars made fail at -40 C) and
-* cannot land on the dead solution. A dead or moving loop prints no figure.
+* 10 mV at 1 MHz on AVDD from 60 us; IOUT peak-to-peak over 70 to 80 us. AVDD ramps
+* in 1 us: after a 10 us ramp the ss_hot loop still crept at 60 us (doc/failures.md, F5)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
+.include sg13g2_stdcell.spice
 .include analog/dowref.spice
 .csparam vdd_v = {vdd}
 Va   avdd0  0 pwl(0 0 1u {vdd})
 Vr   avdd avdd0 sin(0 10m 1meg 60u)
 Vd   dvdd   0 pwl(0 0 1u {dvdd})
-Vpd  pd_d   0 0
-Vts  tsel_d 0 0
-Vfs  fs_d   0 0
+Vpd  pd_in   0 0
+Vts  tsel_in 0 0
+Vfs  fs_in   0 0
+* PD_D, TSEL_D, FS_D from the kit's buffers on DVDD
+Xbpd pd_d   pd_in   dvdd 0 sg13g2_buf_1
+Xbts tsel_d tsel_in dvdd 0 sg13g2_buf_1
+Xbfs fs_d   fs_in   dvdd 0 sg13g2_buf_1
 Vio  iout   0 0.55
 Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref

@@ -2,14 +2,19 @@
 * DVDD stays at 0 (the DVDD sense holds normal mode); final value: the last 10 us of 60.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
+.include sg13g2_stdcell.spice
 .include analog/dowref.spice
 .csparam tend = {tramp + 60u}
 .csparam tfin = {tramp + 50u}
 Va   avdd   0 pwl(0 0 {tramp} {vdd})
 Vd   dvdd   0 0
-Vpd  pd_d   0 0
-Vts  tsel_d 0 0
-Vfs  fs_d   0 0
+Vpd  pd_in   0 0
+Vts  tsel_in 0 0
+Vfs  fs_in   0 0
+* PD_D, TSEL_D, FS_D from the kit's buffers on DVDD (0 here: DVDD absent)
+Xbpd pd_d   pd_in   dvdd 0 sg13g2_buf_1
+Xbts tsel_d tsel_in dvdd 0 sg13g2_buf_1
+Xbfs fs_d   fs_in   dvdd 0 sg13g2_buf_1
 Vio  iout   0 0.55
 Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref

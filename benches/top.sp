@@ -1,26 +1,26 @@
 * dowref top: the whole circuit with the test controller (RTL through d_cosim)
-* AVDD ramps 0 to the corner's supply in 10 us; DVDD follows from 20 to 25 us;
-* RST_N is low until 40 us. Stimulus tests/cases/top_stim.vec (made by
-* tests/cases/gen_top_stim.py): a wrong key at 50 us, then the key with modes 01
-* (load at 73.5 us), 10 (103.5), 11 (143.5), 10 (173.5), 00 (213.5). IOUT and ATEST
-* are held at 0.55 V. mode_errors counts the wrong responses at functional
-* thresholds:
-*   normal, 48 us: IOUT 6.5 to 14 uA, ATEST off (< 0.5 uA); that IOUT is Inorm
+* AVDD up in 10 us, DVDD from 20 to 25 us, RST_N low until 40 us; stimulus
+* tests/cases/top_stim.vec (tests/cases/gen_top_stim.py): a wrong key at 50 us, then
+* the key with modes 01 (load at 73.5 us), 10 (103.5), 11 (143.5), 10 (173.5), 00 (213.5).
+* mode_errors counts wrong responses:
+*   normal, 48 us: IOUT 6.5 to 14 uA, ATEST under 0.5 uA; that IOUT is Inorm
 *   after the wrong key, 68 us: IOUT within 2 % of Inorm, ATEST off
-*   01, 95 us: AVDD current below 1 uA
+*   01, 95 us: AVDD current under 1 uA
 *   10, 135 us (a restart from power-down): IOUT 6.5 to 14 uA, ATEST within 10 %
-*   11, 165 us: IOUT and ATEST (the live copy: tsel stands with fs) below 0.5 uA
+*   11, 165 us: IOUT and ATEST under 0.5 uA (tsel stands with fs)
 *   10, 193.5 us (20 us after the load): IOUT within 5 % of Inorm, ATEST within 10 %
 *   00, 235 us: IOUT within 5 % of Inorm, ATEST off
-* Each judged current is printed. A transient that stops short of 240 us prints no
-* mode_errors: a window past its end would average to 0 and a find there would fail
-* without a count, so no count is trusted then.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
+.include sg13g2_stdcell.spice
 .include analog/dowref.spice
 Va   avdd  0 pwl(0 0 10u {vdd})
 Vd   dvdd  0 pwl(0 0 20u 0 25u {dvdd})
-Vio  iout  0 0.55
+Vio  iout  nm 0
+* next stage: the input diode of an NMOS mirror. W/L 0.5 puts VGS near 0.55 V at
+* 10 uA (0.557 V tt 27 C; 0.578 ss -40 C, 0.638 ss 125 C, 0.551 ff 125 C); L 4u
+* for the matching of its copies
+XMd  nm    nm 0 0 sg13_lv_nmos w=2u l=4u ng=1
 Vat  atest 0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 * controller: Icarus runs the RTL; d_cosim puts the first node of a vector on the
@@ -31,10 +31,13 @@ X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 astim [rst_n tdi tck] stim
 adut  [rst_n tdi tck] [fs tsel pd] tmode
 ad2a  [fs tsel pd] [fsn tseln pdn] d2a
-* the flip-flops' outputs swing on DVDD
-Bfs  fs_d   0 v = v(fsn) * v(dvdd)
-Bts  tsel_d 0 v = v(tseln) * v(dvdd)
-Bpd  pd_d   0 v = v(pdn) * v(dvdd)
+* the flip-flops' outputs swing on DVDD; PD_D, TSEL_D, FS_D from the kit's buffers on DVDD
+Bfs  fs_in   0 v = v(fsn) * v(dvdd)
+Bts  tsel_in 0 v = v(tseln) * v(dvdd)
+Bpd  pd_in   0 v = v(pdn) * v(dvdd)
+Xbpd pd_d   pd_in   dvdd 0 sg13g2_buf_1
+Xbts tsel_d tsel_in dvdd 0 sg13g2_buf_1
+Xbfs fs_d   fs_in   dvdd 0 sg13g2_buf_1
 .control
 save i(Va) i(Vio) i(Vat) v(fs_d) v(tsel_d) v(pd_d)
 tran 20n 240u uic
