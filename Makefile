@@ -8,7 +8,7 @@ include flow/layout.mk
 include flow/rules.mk
 include flow/sweeps.mk
 
-.PHONY: all build typ test tmode model clean
+.PHONY: all build typ test tmode model plots datasheet clean
 
 all: build
 
@@ -36,11 +36,28 @@ test: build rules-test
 	  $(SIGNOFF) run $$c || rc=1; \
 	done; exit $$rc
 
-tmode: build
+tmode: tmode-vvp
+	@$(MAKE) -s tmode-bench
+	@$(MAKE) -s tmode-reset
 	ngspice -b benches/blk_tmode.sp
 
-model:
-	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
+# matplotlib for the plots, in a folder of its own
+PLOT_PYTHON := build/plot-venv/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv build/plot-venv
+	build/plot-venv/bin/pip install -q matplotlib numpy
+
+model: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) model/dvfs.py
+
+# Figures 1 to 3 of the datasheet, from signoff sim runs at this commit
+plots: $(PLOT_PYTHON) build
+	$(PLOT_PYTHON) flow/plots.py
+
+# the datasheet's characteristics from a whole signoff run: make datasheet RUN="..."
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN=\"the run's name\" [SIGNOFF_OUT=build/signoff]"; exit 1; }
+	python3 flow/datasheet.py "$(RUN)" $(SIGNOFF_OUT)
 
 clean:
 	rm -rf build

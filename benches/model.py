@@ -1,0 +1,397 @@
+"""The real-number model held to the transistors at one corner (sign-off bench model).
+
+The fit simulates the core, bias, amplifier and start-up alone, with a probe unit on PG;
+the check simulates the whole circuit and compares its delivered IOUT with the model at
+temperatures and supplies that the fit did not use, and 20 us after a restart from
+power-down and one from the forced start.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
+
+ROOT = Path.cwd()
+RUN = Path(os.environ["SIGNOFF_DIR"])
+HEADER = Path(os.environ["SIGNOFF_HEADER"])
+NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
+VDD = float(os.environ["SIGNOFF_VDD"])
+TEMP = float(os.environ["SIGNOFF_TEMP"])
+DVDD = float(os.environ.get("SIGNOFF_DVDD", VDD))
+IVERILOG = os.environ.get("IVERILOG", "/usr/local/bin/iverilog")
+
+FIT_TEMPS = (-40.0, 27.0, 100.0, 125.0)  # C, at 1.2 V
+FIT_SUPPLIES = (1.14, 1.32)              # V, at 27 C
+CHECK_TEMPS = (0.0, 85.0)
+CHECK_SUPPLIES = (1.26, 1.14, 1.32)
+# IOUT over the probe unit's current as drawn in dowref_out: the half unit XMH, the
+# NMOS re-mirror 1:1, and PO (60u) to the IOUT copy (120u)
+OUT_RATIO = 0.5 * 1.0 * 2.0
+TRAMP = 1e-6                             # s, AVDD ramp at every start
+SETTLE_BAND = 0.05
+
+# restart schedule at the corner's temperature and supply (s)
+T_PD = (50e-6, 60e-6)                    # pd high
+T_FS = (90e-6, 100e-6)                   # fs high
+T_END = 130e-6
+AFTER = 20e-6                            # the compared point after each release
+
+
+class Failed(Exception):
+    pass
+
+
+def top_subckt():
+    """analog/dowref.spice with its wiring estimate read in, as the decks see it."""
+    text = (ROOT / "analog/dowref.spice").read_text()
+    wires = (ROOT / "analog/dowref_wires.spice").read_text()
+    return re.sub(r"(?im)^\.include\s+\S*dowref_wires\.spice\s*$", lambda _: wires, text)
+
+
+def fit_subckt():
+    """The four blocks that the fit sees, wired as in the top, with their wiring estimate."""
+    wires = [line for line in (ROOT / "analog/dowref_wires.spice").read_text().splitlines()
+             if line.startswith("Cw") and not re.search(r"\s(xout\.\S+|xctl\.\S+|ten|tenb)\s", line)]
+    return "\n".join([
+        ".subckt fit_blocks AVDD VSS pg vb2 pd pdb fs fsb",
+        "Xcore  AVDD VSS pg d1 vb1 vb2 nt nr ve dowref_core",
+        "Xbias  AVDD VSS vb2 nt nr ve pd pdb fs fsb dowref_bias",
+        "Xamp   AVDD VSS d1 vb2 pg pdb fsb dowref_amp",
+        "Xstart AVDD VSS pg vb1 pd pdb fs fsb dowref_start",
+        *wires,
+        ".ends fit_blocks"])
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def supply_steps(levels, hold):
+    """AVDD ramped to the first level, then 2 us steps to each next one, each held `hold`."""
+    points, t = [(0.0, 0.0), (TRAMP, levels[0])], TRAMP + hold
+    windows = [(t - 2e-6, t)]
+    for level in levels[1:]:
+        points += [(t, points[-1][1]), (t + 2e-6, level)]
+        t += 2e-6 + hold
+        windows.append((t - 2e-6, t))
+    return points, windows, t
+
+
+def pulse(on, off, high):
+    return [(0.0, 0.0), (on, 0.0), (on + 10e-9, high), (off, high), (off + 10e-9, 0.0)]
+
+
+def deck(title, temp, body, saves, tstop, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = "\n".join([
+        title,
+        f'.include "{HEADER}"',
+        f".temp {temp:g}",
+        f'.include "{NETLIST}"',
+        body,
+        ".control",
+        "save " + " ".join(saves),
+        f"tran 50n {tstop:.9g} uic",
+        "wrdata wave.txt " + " ".join(saves),
+        ".endc",
+        ".end", ""])
+    (folder / "deck.sp").write_text(text)
+    return folder
+
+
+def ngspice(folder):
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|aborted", line)]
+    if done.returncode or bad or not (folder / "wave.txt").exists():
+        raise Failed(f"ngspice in {folder.relative_to(RUN)}: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    temp = float(re.search(r"(?m)^[.]temp (\S+)", (folder / "deck.sp").read_text())[1])
+    if f"TEMP = {temp:f}" not in log:
+        raise Failed(f"ngspice in {folder.relative_to(RUN)} ran at another temperature")
+    data = np.loadtxt(folder / "wave.txt")
+    return data[:, 0], data[:, 1::2]
+
+
+def fit_run(temp):
+    """The fit blocks at one temperature; at the corner's own, the restarts as well."""
+    dynamic = temp == TEMP
+    supplies = ([VDD] if dynamic else []) + [1.2] + ([*FIT_SUPPLIES] if temp == 27.0 else [])
+    supplies = list(dict.fromkeys(supplies))
+    points, windows, tstop = supply_steps(supplies, 28e-6 if dynamic else 20e-6)
+    pd_wave = fs_wave = [(0.0, 0.0)]
+    if dynamic:
+        # back to the corner's supply, then one restart of each kind as in the check
+        points += [(tstop, points[-1][1]), (tstop + 2e-6, VDD)]
+        shift = tstop - T_PD[0] + 12e-6
+        pd_wave = pulse(shift + T_PD[0], shift + T_PD[1], VDD)
+        fs_wave = pulse(shift + T_FS[0], shift + T_FS[1], VDD)
+        tstop = shift + T_END
+    body = "\n".join([
+        fit_subckt(),
+        f"Va avdd 0 {pwl(points)}",
+        f"Vpd pd 0 {pwl(pd_wave)}",
+        f"Vfs fs 0 {pwl(fs_wave)}",
+        "Epdb pdb 0 vol='v(avdd)-v(pd)'",
+        "Efsb fsb 0 vol='v(avdd)-v(fs)'",
+        "X1 avdd 0 pg vb2 pd pdb fs fsb fit_blocks",
+        # probe: a mirror unit on PG, its drain held at VB2 as the core's M4 and M6 are;
+        # its supply is a copy of AVDD, so i(Va) is the blocks' own current
+        "Eap avp 0 avdd 0 1",
+        "XMU du pg avp avp sg13_lv_pmos w=20u l=8u ng=2",
+        "Vmu du vu 0",
+        "Eu vu 0 vb2 0 1",
+        # the rest of the output block's gates on PG (XMH, XMBF; XMBT is the probe's size)
+        "XLH lh pg avp avp sg13_lv_pmos w=10u l=8u",
+        "XLB lh pg avp avp sg13_lv_pmos w=2.5u l=8u",
+        "Elh lh 0 vb2 0 1",
+    ])
+    folder = deck(f"fit at {temp:g} C", temp, body, ["i(Vmu)", "i(Va)", "v(avdd)"], tstop, RUN / f"fit_{temp:g}C")
+    t, y = ngspice(folder)
+    unit, iavdd = y[:, 0], -y[:, 1]
+    result = {"supplies": {v: mean(t, unit, w) for v, w in zip(supplies, windows)}}
+    if dynamic:
+        result |= {"t": t, "unit": unit, "avdd": y[:, 2], "shift": shift, "first": windows[0][1],
+                   "iq": mean(t, iavdd, windows[0]), "ipd": mean(t, iavdd, (shift + T_PD[1] - 2e-6, shift + T_PD[1]))}
+    return result
+
+
+def check_deck(temp, points, pd_wave, fs_wave, tstop, name):
+    body = "\n".join([
+        top_subckt(),
+        f"Va avdd 0 {pwl(points)}",
+        f"Vd dvdd 0 pwl(0 0 {TRAMP:g} {DVDD:g})",
+        f"Vpdi pdi 0 {pwl(pd_wave)}",
+        f"Vfsi fsi 0 {pwl(fs_wave)}",
+        "Vtsi tsi 0 0",
+        # the controller's flip-flops drive the mode pins through the kit's buffers on DVDD
+        "Xbpd pd_d pdi dvdd 0 sg13g2_buf_1",
+        "Xbts tsel_d tsi dvdd 0 sg13g2_buf_1",
+        "Xbfs fs_d fsi dvdd 0 sg13g2_buf_1",
+        "Vio iout 0 0.55",
+        "Vat atest 0 0.55",
+        "X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref",
+    ])
+    folder = deck(f"whole circuit at {temp:g} C", temp, body, ["i(Vio)", "v(avdd)"], tstop, RUN / name)
+    t, y = ngspice(folder)
+    return t, y[:, 0]
+
+
+def check_settled(temp):
+    points, windows, tstop = supply_steps(CHECK_SUPPLIES, 20e-6)
+    t, iout = check_deck(temp, points, [(0, 0)], [(0, 0)], tstop, f"check_{temp:g}C")
+    return {v: mean(t, iout, w) for v, w in zip(CHECK_SUPPLIES, windows)}
+
+
+def check_restarts():
+    points = [(0.0, 0.0), (TRAMP, VDD)]
+    t, iout = check_deck(TEMP, points, pulse(*T_PD, DVDD), pulse(*T_FS, DVDD), T_END, "check_restarts")
+    return t, iout
+
+
+def mean(t, y, window):
+    a, b = window
+    inside = (t >= a) & (t <= b)
+    if inside.sum() < 3:
+        raise Failed(f"no samples in {a * 1e6:.1f} to {b * 1e6:.1f} us")
+    return float(TRAPEZOID(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def start_figures(t, y, start, end):
+    """Peak over final, time to half the final and to within 5 % for good, from `start`."""
+    final = mean(t, y, (end - 2e-6, end))
+    inside = (t >= start) & (t <= end)
+    tt, yy = t[inside] - start, y[inside] / final
+    if final <= 1e-7:
+        raise Failed(f"the current is dead ({final:.3g} A) before {end * 1e6:.1f} us")
+    half = tt[np.argmax(yy >= 0.5)] if (yy >= 0.5).any() else math.nan
+    out = np.nonzero(abs(yy - 1) > SETTLE_BAND)[0]
+    settle = tt[out[-1] + 1] if len(out) and out[-1] + 1 < len(tt) else (0.0 if not len(out) else math.nan)
+    return {"final": final, "peak": float(yy.max()), "half": float(half), "settle": float(settle)}
+
+
+def shape(x, dead, wn, peak):
+    """The model's start: the same equation as model/dowref_rnm.sv."""
+    y = np.maximum(x - dead, 0.0)
+    if peak <= 1.0001:
+        s = 1 - (1 + wn * y) * np.exp(-wn * y)
+    else:
+        zeta = -math.log(peak - 1) / math.sqrt(math.pi ** 2 + math.log(peak - 1) ** 2)
+        wd = wn * math.sqrt(1 - zeta ** 2)
+        s = 1 - np.exp(-zeta * wn * y) * (np.cos(wd * y) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * y))
+    return np.where(x > dead, s, 0.0)
+
+
+def fit_shape(fig):
+    """Dead time and natural frequency that give the measured half time and settling time."""
+    peak = max(fig["peak"], 1.0)
+    x = np.linspace(0, 40, 40001)
+    s = shape(x, 0.0, 1.0, peak)
+    half1 = x[np.argmax(s >= 0.5)]
+    out = np.nonzero(abs(s - 1) > SETTLE_BAND)[0]
+    settle1 = x[out[-1] + 1]
+    if not (fig["settle"] > 0 and math.isfinite(fig["settle"]) and math.isfinite(fig["half"])):
+        raise Failed(f"no start time to fit: {fig}")
+    if fig["settle"] > fig["half"] and settle1 > half1:
+        wn = (settle1 - half1) / (fig["settle"] - fig["half"])
+        dead = fig["half"] - half1 / wn
+        if dead >= 0:
+            return dead, wn, peak
+    return 0.0, settle1 / fig["settle"], peak
+
+
+def law(kelvin, i300, alpha, ifall, tfall):
+    """The model's temperature law at 1.2 V, as in model/dowref_rnm.sv."""
+    return i300 * (kelvin / 300.15) ** alpha - ifall * np.exp((kelvin - 300.15) / tfall)
+
+
+def fit_law(kelvin, current):
+    """ALPHA and TFALL by search, I300 and IFALL by least squares at each try."""
+
+    def solve(alphas, tfalls):
+        best = (math.inf,)
+        for tfall in tfalls:
+            a = (kelvin[None, :] / 300.15) ** alphas[:, None]
+            b = -np.exp((kelvin - 300.15) / tfall)[None, :].repeat(len(alphas), 0)
+            aa, ab, bb = (a * a).sum(1), (a * b).sum(1), (b * b).sum(1)
+            ay, by = (a * current).sum(1), (b * current).sum(1)
+            det = aa * bb - ab * ab
+            i300 = (ay * bb - by * ab) / det
+            ifall = (aa * by - ab * ay) / det
+            error = np.sqrt((((a * i300[:, None] + b * ifall[:, None]) - current) ** 2).sum(1))
+            k = int(np.nanargmin(error))
+            if error[k] < best[0]:
+                best = (float(error[k]), float(i300[k]), float(alphas[k]), float(ifall[k]), float(tfall))
+        return best
+
+    best = solve(np.linspace(-1.0, 2.0, 601), np.geomspace(3.0, 300.0, 300))
+    best = solve(np.linspace(best[2] - 0.01, best[2] + 0.01, 201), np.geomspace(best[4] / 1.03, best[4] * 1.03, 61))
+    if not math.isfinite(best[0]) or best[0] > 0.002 * current.mean():
+        raise Failed(f"the temperature law does not fit the block runs: {dict(zip(kelvin - 273.15, current))}")
+    return best[1:]
+
+
+def fit(runs):
+    kelvin = np.array([temp + 273.15 for temp in FIT_TEMPS])
+    current = np.array([runs[temp]["supplies"][1.2] for temp in FIT_TEMPS])
+    if (current <= 0).any():
+        raise Failed(f"a fit current is not positive: {current}")
+    i300, alpha, ifall, tfall = fit_law(kelvin, current)
+    at27 = runs[27.0]["supplies"]
+    gamma = (at27[1.32] - at27[1.14]) / (0.18 * at27[1.2])
+    dyn = runs[TEMP]
+    t, unit, shift = dyn["t"], dyn["unit"], dyn["shift"]
+    t114 = float(t[np.argmax(dyn["avdd"] >= 1.14)])
+    up = start_figures(t, unit, t114, dyn["first"])
+    pd = start_figures(t, unit, shift + T_PD[1], shift + T_FS[0])
+    fs = start_figures(t, unit, shift + T_FS[1], shift + T_END)
+    params = {"I300": OUT_RATIO * i300, "ALPHA": alpha, "IFALL": OUT_RATIO * ifall, "TFALL": tfall,
+              "GAMMA": float(gamma), "R_TEST": 1.0,
+              "IQ": dyn["iq"], "IPD": max(dyn["ipd"], 0.0)}
+    for kind, fig in (("UP", up), ("PD", pd), ("FS", fs)):
+        dead, wn, peak = fit_shape(fig)
+        params |= {f"DEAD_{kind}": dead, f"WN_{kind}": wn, f"PEAK_{kind}": peak}
+    return params, {"up": up, "pd": pd, "fs": fs}
+
+
+def run_model(params, rows, name):
+    """rows: (time_us, avdd, temp_c, pd, tsel, fs); returns time_us and iout."""
+    folder = RUN / "model"
+    folder.mkdir(exist_ok=True)
+    stim = folder / f"{name}.stim"
+    stim.write_text("".join(f"{t:.4f} {v:.5f} {c:g} {p} {s} {f}\n" for t, v, c, p, s, f in rows))
+    vvp = folder / "dowref_rnm.vvp"
+    if not vvp.exists():
+        define = [f"-Pdowref_rnm_tb.{key}={value:.9g}" for key, value in params.items()]
+        subprocess.run([IVERILOG, "-g2012", "-Wall", *define, "-o", str(vvp),
+                        str(ROOT / "model/dowref_rnm.sv"), str(ROOT / "tb/dowref_rnm_tb.sv")],
+                       check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+stim={stim}"], capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    lines = [line.split() for line in done.stdout.splitlines() if re.match(r"^\d", line)]
+    if done.returncode or "end" not in done.stdout.split() or len(lines) != len(rows):
+        raise Failed(f"the model run {name} failed; see {folder.name}/{name}.log")
+    data = np.array(lines, dtype=float)
+    return data[:, 0] * 1e-6, data[:, 1]
+
+
+def sampled(points, pd_wave, fs_wave, temp, tstop, step=0.05e-6):
+    times = np.arange(0.0, tstop + step / 2, step)
+    avdd = np.interp(times, *zip(*points))
+    pd = np.interp(times, *zip(*pd_wave)) > 0.5 * DVDD
+    fs = np.interp(times, *zip(*fs_wave)) > 0.5 * DVDD
+    return [(t * 1e6, v, temp, int(p), 0, int(f)) for t, v, p, f in zip(times, avdd, pd, fs)]
+
+
+def main():
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        fits = {temp: pool.submit(fit_run, temp) for temp in FIT_TEMPS}
+        settled = {temp: pool.submit(check_settled, temp) for temp in CHECK_TEMPS}
+        restarts = pool.submit(check_restarts)
+        fits = {temp: job.result() for temp, job in fits.items()}
+        settled = {temp: job.result() for temp, job in settled.items()}
+        t_tr, i_tr = restarts.result()
+    params, fitted_starts = fit(fits)
+
+    compared = []
+    for temp in CHECK_TEMPS:
+        points, windows, tstop = supply_steps(CHECK_SUPPLIES, 20e-6)
+        t_m, i_m = run_model(params, sampled(points, [(0, 0)], [(0, 0)], temp, tstop), f"settled_{temp:g}C")
+        for v, w in zip(CHECK_SUPPLIES, windows):
+            compared.append((f"{temp:g} C, {v:.2f} V", mean(t_m, i_m, w), settled[temp][v]))
+
+    points = [(0.0, 0.0), (TRAMP, VDD)]
+    pd_wave, fs_wave = pulse(*T_PD, DVDD), pulse(*T_FS, DVDD)
+    t_m, i_m = run_model(params, sampled(points, pd_wave, fs_wave, TEMP, T_END), "restarts")
+    for label, release in (("20 us after pd", T_PD[1]), ("20 us after fs", T_FS[1])):
+        at = release + 10e-9 + AFTER
+        compared.append((label, float(np.interp(at, t_m, i_m)), float(np.interp(at, t_tr, i_tr))))
+
+    t114 = float(t_tr[np.argmax(np.interp(t_tr, *zip(*points)) >= 1.14)])
+    starts = {}
+    for label, start, end in (("up", t114, T_PD[0]), ("pd", T_PD[1], T_FS[0]), ("fs", T_FS[1], T_END)):
+        starts[label] = (start_figures(t_m, i_m, start, end), start_figures(t_tr, i_tr, start, end))
+
+    i27 = float(law(300.15, params["I300"], params["ALPHA"], params["IFALL"], params["TFALL"]))
+    print(f"fit: I300 {params['I300'] * 1e6:.4f} uA, alpha {params['ALPHA']:.4f}, fall {params['IFALL'] * 1e6:.4f} uA "
+          f"e-fold {params['TFALL']:.2f} K (probe unit x {OUT_RATIO:g}), gamma {params['GAMMA'] * 100:.3f} %/V, "
+          f"IQ {params['IQ'] * 1e6:.2f} uA, IPD {params['IPD'] * 1e9:.2f} nA")
+    for temp in FIT_TEMPS:
+        print(f"fit point {temp:g} C, 1.2 V: probe {fits[temp]['supplies'][1.2] * 1e6:.4f} uA")
+    for kind, fig in fitted_starts.items():
+        k = kind.upper()
+        print(f"fit start {kind}: peak {fig['peak']:.3f}, half {fig['half'] * 1e6:.3f} us, settle {fig['settle'] * 1e6:.3f} us"
+              f" -> dead {params['DEAD_' + k] * 1e6:.3f} us, wn {params['WN_' + k]:.4g} rad/s")
+    worst = 0.0
+    for label, model, transistors in compared:
+        err = 100 * (model - transistors) / transistors
+        worst = max(worst, abs(err))
+        print(f"{label}: model {model * 1e6:.4f} uA, transistors {transistors * 1e6:.4f} uA, error {err:+.3f} %")
+    for label, (m, tr) in starts.items():
+        print(f"start {label}: model settles in {m['settle'] * 1e6:.3f} us (peak {m['peak']:.3f}), "
+              f"transistors {tr['settle'] * 1e6:.3f} us (peak {tr['peak']:.3f})")
+    print(f"i27_ua = {i27 * 1e6:.5g}")
+    print(f"alpha = {params['ALPHA']:.5g}")
+    print(f"tsu_model_us = {starts['up'][0]['settle'] * 1e6:.4g}")
+    print(f"tsu_transistor_us = {starts['up'][1]['settle'] * 1e6:.4g}")
+    print(f"tsu_pd_model_us = {starts['pd'][0]['settle'] * 1e6:.4g}")
+    print(f"tsu_pd_transistor_us = {starts['pd'][1]['settle'] * 1e6:.4g}")
+    print(f"tsu_fs_model_us = {starts['fs'][0]['settle'] * 1e6:.4g}")
+    print(f"tsu_fs_transistor_us = {starts['fs'][1]['settle'] * 1e6:.4g}")
+    print(f"iout_err_pct = {worst:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Failed, subprocess.CalledProcessError) as error:
+        detail = getattr(error, "stderr", "") or ""
+        print(f"model bench: no figure: {error} {detail}".strip())
+        sys.exit(1)

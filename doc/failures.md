@@ -166,3 +166,13 @@ times after PD or FS at every corner but ss_hot: C_S (1 pF) held a strong kick (
 1u/0.13u) on until the loop was well past its running point (startup and top with the
 peak printed). Fix: C_S 0.25 pF and a kick of two 0.5u/1.5u. Result: peak over final
 1.14 at most on power-up, 1.35 at most after a restart; start-up 12.1 us worst.
+
+## F18 The model's power law missed the hot fall of IOUT by 4.8 %
+The model as planned, I27·(T/300 K)^a·(1 + g·(AVDD − 1.2 V)), fitted at -40, 27 and
+125 C, gave a = -0.005 at tt: the probe unit's current rises from 9.84 uA at -40 C to
+10.55 uA at 60 C and falls to 9.83 uA at 125 C (fit decks of the model bench at tt,
+and hand runs of the same deck at -10, 0, 60, 85, 100 and 110 C), so a power law
+through the ends missed the middle, and model_match read 4.80 % at 85 C. Fix: the law
+less a fall that grows as e^((T − 300 K)/TFALL), fitted at -40, 27, 100 and 125 C, which
+leaves the check points at 0 and 85 C unused by the fit; model_match 1.36 % at tt and
+2.60 % at worst (ss_hot) in the model bench's first runs at the four corners.
