@@ -22,7 +22,7 @@ XON  OUTB OUT  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 .subckt dowref_ctl AVDD DVDD VSS PD_D TSEL_D FS_D PD PDB TEN TENB FS FSB
 * DVDD sense, thick oxide on AVDD, with hysteresis and no static current: rising trip
-* 0.71 to 0.93 V, falling 0.36 to 0.65 V (tt 27 C, ss -40 C, ff 125 C, 1.14 to 1.32 V)
+* 0.71 to 0.93 V, falling 0.36 to 0.64 V (tt 27 C, ss -40 C, ff 125 C, 1.14 to 1.32 V)
 XSN  s    DVDD VSS  VSS  sg13_hv_nmos w=0.3u l=8u      ; long: lifts the rising trip
 XSP  s    DVDD sp   AVDD sg13_hv_pmos w=2u l=0.4u
 XSF  sp   en   AVDD AVDD sg13_hv_pmos w=0.3u l=0.4u    ; cut once DVDD is seen

@@ -1,10 +1,4 @@
-"""The real-number model held to the transistors at one corner (sign-off bench model).
-
-The fit simulates the core, bias, amplifier and start-up alone, with a probe unit on PG;
-the check simulates the whole circuit and compares its delivered IOUT with the model at
-temperatures and supplies that the fit did not use, and 20 us after a restart from
-power-down and one from the forced start.
-"""
+"""The real-number model held to the transistors at one corner (sign-off bench model)."""
 
 import math
 import os
