@@ -5,7 +5,7 @@ Every finding of the three reviews, with the test or run that shows it and its s
 the review of the plan (R1 to R9), the second review of the plan (cases 1 to 3), the
 review of the first cut (V1 to V7) and the review of the plan for the drawn core (W1 to
 W5). "CI run" is the clean-clone run of ``.ci/run`` that the README quotes
-(commit c32a0d9, ``signoff run`` on signoff/dowref.toml at tt, ss_cold, ss_hot and ff_hot
+(commit 603d26a, ``signoff run`` on signoff/dowref.toml at tt, ss_cold, ss_hot and ff_hot
 with dowref_core extracted, and on signoff/dowref_core.toml). ``make corners`` and
 ``make mc`` are recorded in doc/corners.md and doc/mc.md with their runs. Failure notes
 F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partly, open
@@ -38,12 +38,15 @@ F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partl
    * - R4
      - The cascoded copies did not share the core's VSD
      - line_reg at every corner; model_match
-     - partly: the copies now sit on PO, a diode whose VSD is as fixed as theirs (F10);
-       line_reg 1.36 % worst (CI run); model_match not built yet (signoff/pending)
+     - closed: the copies sit on PO, a diode whose VSD is as fixed as theirs (F10);
+       line_reg 1.36 % worst (CI run); model_match, fitted on a probe mirror unit and
+       compared with the delivered IOUT, 2.60 % worst at ss_hot (tt 1.36, ss_cold 2.39,
+       ff_hot 0.85; CI run), above the 1.5 % design target at the two ss corners, at
+       1.14 V, as the datasheet's notes explain
    * - R5
      - The mismatch budget left out gains and the bipolars
      - mismatch_sigma (30 samples, CI); the split by block in ``make mc``
-     - closed: mismatch_sigma 3.08 % (CI run); split by block at tt, 30 samples each (doc/mc.md): dowref_core 3.37 %, dowref_bias 1.46 %, dowref_out 0.32 %, dowref_amp 0.13 %, dowref_start and dowref_ctl none; the core's share is mostly the npn13G2 area draws (doc/attempts/mismatch_sigma.md)
+     - closed: mismatch_sigma 3.27 % (CI run; 3.08 % before the mode pins came from the kit's buffers, whose devices take mismatch draws too); split by block at tt, 30 samples each (doc/mc.md): dowref_core 3.37 %, dowref_bias 1.46 %, dowref_out 0.32 %, dowref_amp 0.13 %, dowref_start and dowref_ctl none; the core's share is mostly the npn13G2 area draws (doc/attempts/mismatch_sigma.md)
    * - R6
      - Digital rail absent or late
      - startup with DVDD at 0; top with DVDD after AVDD
@@ -51,7 +54,14 @@ F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partl
    * - R7
      - The key check counted cleared zeros; reset release swallowed bits
      - tmode_bench
-     - open: tmode_bench and tmode_reset not built yet (signoff/pending)
+     - closed: tmode_bench 0 failed checks (CI run) over partial keys after reset and
+       after a load, a key on the first, second and third rising TCK after reset, reset
+       inside a key, wrong keys and back-to-back loads at TCK 20 ns and 1 us, against a
+       reference of the received bits written apart from the RTL; tmode_reset 0 unknown
+       outputs; fault D1 (the synchroniser one stage short) caught with 12 failed checks.
+       With the key 0xD07E, whose first bit is 1, and a register cleared to zeros, fewer
+       than 18 received bits can never match, so no bench with this key tells the
+       counter's gate from its absence; the counter stays for any key
    * - R8
      - One bipolar corner for each process
      - ss_hot among the locked corners; ``make corners`` with the crossed set
@@ -76,7 +86,10 @@ F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partl
    * - case 3
      - The real-number model had no restart after power-down or forced start
      - model_match with one restart of each kind
-     - open: the model is not built yet (signoff/pending, model_restart)
+     - closed: the model's IOUT is zero in pd and fs and its start counts from the
+       latest of AVDD passing 1.14 V, pd release and fs release; model_match compares IOUT
+       20 us after one restart of each kind at every corner (worst 2.60 % at ss_hot, after
+       pd; CI run), and the model bench prints the start-up delays of both side by side
    * - V1
      - The iout deck probed a device inside dowref_core
      - iout, linereg, startup and core probe nodes only; device margins in
@@ -99,11 +112,12 @@ F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partl
      - The ATEST cascode left saturation hot at low supply
      - margins with IOUT and ATEST at 0.7 V at the locked and crossed corners
      - closed: copies 53.5 mV and cascodes 53.3 mV over VDSsat at least (doc/corners.md,
-       ss_cold and fs_hot_wcs); test_copy_mismatch 0.58 % worst over 30 samples (CI run)
+       ss_cold and fs_hot_wcs); test_copy_mismatch 0.39 % worst over 30 samples (CI run)
    * - V6
      - Every restart overshot about three times
-     - startup and top print the peak of IOUT over its final value
-     - closed (F17): peak over final 1.13 at most on power-up, 1.27 after PD and 1.35 after FS, all at ss_cold (CI run)
+     - startup and top print the peak of IOUT over its final value; the model's restart
+       against the transistors' (model bench, Figure 2 of the datasheet)
+     - closed (F17): peak over final 1.13 at most on power-up, 1.27 after PD and 1.35 after FS, all at ss_cold (CI run); the model's start shape is fitted on the probe unit, which peaks higher than the delivered IOUT (1.65 against 1.27 after pd at ss_cold), and settles within 0.2 to 0.9 us of the transistors' start-up delay (CI run)
    * - V7
      - Block benches that nothing ran
      - ``make corners`` runs blk_ctl at its three corners; blk_out's cases live in
@@ -117,15 +131,18 @@ F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partl
    * - W2
      - A model refitted on a faulty circuit absorbs the fault
      - fault C2 through model_match
-     - open: the model and the fault are not built yet (signoff/pending)
+     - closed: the fit sees the core, bias, amplifier and start-up with a probe unit on
+       PG; fault C2 (PO 66u in dowref_out) caught by model_match at every corner, 10.3 to
+       12.4 % (CI run)
    * - W3
      - No gated row judged the test copy under mismatch
      - test_copy_mismatch in CI
-     - closed: 0.58 % worst over 30 samples at ATEST 0.4 and 0.7 V (CI run)
+     - closed: 0.39 % worst over 30 samples at ATEST 0.4 and 0.7 V (CI run)
    * - W4
      - The style item contradicted the review table
      - this table keeps its ids; code comments and signoff/pending name no review
-     - closed for the files of this work; the comments of dowref_ctl are still long
+     - closed: dowref_ctl is one bit cell placed three times with short comments, the
+       decks' and the controller's file headers are cut to their titles and reasons
    * - W5
      - Wire loads outside the core missed the decks that wire cells by hand
      - loop with and without analog/dowref_wires.spice, extracted core
