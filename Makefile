@@ -52,12 +52,12 @@ model: $(PLOT_PYTHON)
 
 # Figures 1 to 3 of the datasheet, from signoff sim runs at this commit
 plots: $(PLOT_PYTHON) build
-	$(PLOT_PYTHON) flow/plots.py
+	$(PLOT_PYTHON) doc/plots.py
 
 # the datasheet's characteristics from a whole signoff run: make datasheet RUN="..."
 datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet RUN=\"the run's name\" [SIGNOFF_OUT=build/signoff]"; exit 1; }
-	python3 flow/datasheet.py "$(RUN)" $(SIGNOFF_OUT)
+	python3 doc/datasheet.py "$(RUN)" $(SIGNOFF_OUT)
 
 clean:
 	rm -rf build

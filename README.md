@@ -58,7 +58,7 @@ met and two rows on the kit's DRC deck listed in signoff/pending, which CI print
 | benches/model.py | the sign-off bench model: the fit on block runs and the comparison with the whole circuit |
 | model/dvfs.py | `make model`: DVFS supply sequences on the model, doc/dvfs.md and Figure 5 |
 | flow/config.mk, flow/dowref_tmode.sdc, flow/run.sh, flow/*.tcl | the controller through the stock OpenROAD flow, the sign-off bench flow |
-| flow/plots.py, flow/datasheet.py | Figures 1 to 3; the datasheet's characteristics table from a sign-off run |
+| doc/plots.py, doc/datasheet.py | Figures 1 to 3; the datasheet's characteristics table from a sign-off run |
 | benches/*.sp | plain ngspice decks: one a row (iout, linereg, startup, iq, pd, tcopy, psrr, loop, top), core for the drawn core's row, margins (device margins, schematic only), blk_ctl and blk_tmode block decks; the mode pins come from the kit's sg13g2_buf_1 on DVDD |
 | benches/crossed.toml | the crossed corners of `make corners` |
 | signoff/dowref.toml, signoff/dowref_core.toml | the sign-off configurations; each includes the project's equal copy of its locked limits |
