@@ -8,7 +8,7 @@ include flow/layout.mk
 include flow/rules.mk
 include flow/sweeps.mk
 
-.PHONY: all build typ test tmode model plots datasheet clean
+.PHONY: all build typ test psrr-known tmode model plots datasheet clean
 
 all: build
 
@@ -30,11 +30,15 @@ typ: build
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for b in $(TYP_BENCHES) pd; do tail -n +3 build/signoff/dowref.sim.$$b/spec/table.md; done
 
-test: build rules-test
+test: build rules-test psrr-known
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || rc=1; \
 	done; exit $$rc
+
+# the psrr deck's measurement read on stand-ins of known rejection
+psrr-known:
+	python3 tests/test_psrr_known.py
 
 tmode: tmode-vvp
 	@$(MAKE) -s tmode-bench

@@ -1,5 +1,5 @@
-"""Figures 1 to 3 of the datasheet from sign-off runs (make plots); Figure 4 is make layout's,
-Figure 5 make model's. Each figure's caption names the commit it was made at."""
+"""Figures 1 to 4 of the datasheet from sign-off runs (make plots); the drawn core's is make
+layout's, Figure 5 make model's. Each figure's caption names the commit it was made at."""
 
 import csv
 import re
@@ -104,6 +104,25 @@ def loop_gain(tag):
     figure.savefig(FIGURES / "3_loop_gain.png")
 
 
+def rejection(tag):
+    folder = sim("psrr", CORNERS)
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner, color in zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:green")):
+        data = np.loadtxt(folder / "spec/psrr" / corner / "rejection.txt")
+        axis.semilogx(data[:, 0], data[:, 1], color=color, label=corner)
+    axis.axhline(20, color="0.5", lw=0.6, ls="--", label="design target: no dip under 20 dB")
+    axis.plot([1e6], [40], "v", color="0.3", label="row: 40 dB at 1 MHz")
+    axis.set_xlim(1e3, 1e7)
+    axis.set_ylim(top=axis.get_ylim()[1] + 15)  # room for the legend
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("relative rejection (dVDD/VDD)/(dIOUT/IOUT) (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=3, loc="upper center")
+    axis.set_title(f"Figure 4. Supply rejection, AC, core extracted (psrr bench, {tag})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "4_rejection.png")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     FIGURES.mkdir(exist_ok=True)
@@ -111,6 +130,7 @@ def main():
     iout_against_temperature(tag)
     start_and_restart(tag)
     loop_gain(tag)
+    rejection(tag)
 
 
 if __name__ == "__main__":

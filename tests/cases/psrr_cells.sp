@@ -1,0 +1,29 @@
+* Cells that every psrr stand-in shares: the kit's buffer as a wire, and the gate nodes
+* that the deck probes, each a divider that follows AVDD by a known amount.
+.subckt sg13g2_buf_1 X A VDD VSS
+R1 X A 1k
+.ends sg13g2_buf_1
+
+* PG: a tenth of AVDD across AVDD to PG, -20 dB
+.subckt psrr_nodes AVDD VSS pg d1 vb1 vb2 nt nr ve
+R1  AVDD pg  1k
+R2  pg   VSS 9k
+R3  d1   VSS 1k
+R4  vb1  VSS 1k
+R5  vb2  VSS 1k
+R6  nt   VSS 1k
+R7  nr   VSS 1k
+R8  ve   VSS 1k
+.ends psrr_nodes
+
+* PO -40 dB, VCP -60 dB, VCPT -80 dB from AVDD; nd half of AVDD to VSS, -6.02 dB
+.subckt psrr_out AVDD VSS
+R1  AVDD po   1k
+R2  po   VSS  99k
+R3  AVDD vcp  1k
+R4  vcp  VSS  999k
+R5  AVDD vcpt 1k
+R6  vcpt VSS  9999k
+R7  AVDD nd   1k
+R8  nd   VSS  1k
+.ends psrr_out

@@ -176,3 +176,19 @@ through the ends missed the middle, and model_match read 4.80 % at 85 C. Fix: th
 less a fall that grows as e^((T − 300 K)/TFALL), fitted at -40, 27, 100 and 125 C, which
 leaves the check points at 0 and 85 C unused by the fit; model_match 1.36 % at tt and
 2.60 % at worst (ss_hot) in the model bench's first runs at the four corners.
+
+## F19 The psrr deck could not read 40 dB
+psrr took IOUT's peak to peak over 70 to 80 us. 40 dB is 1.7 nA peak to peak on 10 uA,
+and that window also held any settling drift (18 nA with a 11 us time constant) and the
+solver's 1 nA tolerance (reltol 1e-4), so a design at 40 dB would have read low. Fix: the
+1 MHz part of IOUT over 16 whole periods, less the line through the means of the two
+halves, Hann-weighted, at reltol 1e-6; an AC run from AVDD at the operating point the
+transient reached, and the figure only when the two agree within 1 dB.
+tests/test_psrr_known.py reads stand-ins of 40 dB, 60 dB (0.17 nA peak to peak) under a
+drift of 9.8 nA across the window, and a high pass (30.37 dB at 1 MHz) within 0.03 dB;
+without the drift removal and the weighting the 60 dB stand-in read 49.6 dB. At tt (hand
+runs of signoff's psrr run deck), ripples of 10 mV, 100 uV and 10 uV on AVDD, the last
+0.04 nA of IOUT, read 6.904, 6.848 and 6.852 dB against 6.842 dB by AC.
+The first AC run found no operating point at tt: with the transient's tolerances
+(reltol 1e-6) gmin and source stepping failed from the transient's node voltages. The
+operating point now uses reltol 1e-3 and rshunt 1e12, as the loop deck does (F12).
