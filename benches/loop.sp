@@ -2,8 +2,9 @@
 * at PG between the amplifier's output (x) and the mirror gates (y), by Tian's
 * method (voltage and current injection, "Striving for small-signal stability",
 * IEEE Circuits and Devices Magazine, 2001): exact with no low-impedance node at the
-* break. The leaf cells are wired as in analog/dowref.spice. The operating point's
-* Iout is printed beside a transient's; if they differ by more than 2 % the
+* break. The leaf cells are wired as in analog/dowref.spice. A transient powers the
+* circuit up by a supply ramp; the operating point starts from its last node voltages,
+* and its Iout is printed beside the transient's: if they differ by more than 2 % the
 * operating point is a false solution and no figure is printed.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -31,14 +32,25 @@ Vgnd   VSS 0 0
 * the operating point at -40 C needs 1 Tohm on every node and reltol 1e-3 (doc/failures.md);
 * the transient below checks that it found the running state
 .option rshunt=1e12 reltol=1e-3
-* Starting guesses for the operating point (near the running state at any corner; the
-* result is checked against the transient below)
-.nodeset v(pg)={vdd-0.64} v(pgx)={vdd-0.64} v(vb1)=0.65 v(vb2)=0.6 v(d1)=0.59 v(nt)=0.3 v(nb)=0.5 v(nr)=0.5
+* Starting guesses for the operating point: the transient's last node voltages, set by
+* alterparam and reset; from fixed guesses some ss, 125 C samples of the extracted core
+* found no operating point (singular npn13G2 self-heating nodes)
+.param ns_pg={vdd-0.64} ns_pgx={vdd-0.64} ns_vb1=0.65 ns_vb2=0.6 ns_d1=0.59 ns_nt=0.3 ns_nr=0.5 ns_ve=0
+.nodeset v(pg)={ns_pg} v(pgx)={ns_pgx} v(vb1)={ns_vb1} v(vb2)={ns_vb2} v(d1)={ns_d1}
++ v(nt)={ns_nt} v(nr)={ns_nr} v(ve)={ns_ve}
 * the break: Vi in series from the amplifier's output pgx to the gates pg, Ii into pgx
 Vi pgx pg dc 0 ac 1
 Ii 0 pgx dc 0 ac 0
 .control
-save i(Vio) v(pgx) i(Vi)
+save i(Vio) v(pgx) i(Vi) v(pg) v(vb1) v(vb2) v(d1) v(nt) v(nr) v(ve)
+tran 50n 60u uic
+meas tran itr avg i(Vio) from=50u to=60u
+set itr_s = "$&itr"
+foreach n pg pgx vb1 vb2 d1 nt nr ve
+  let vend = v($n)[length(v($n)) - 1]
+  alterparam ns_$n = $&vend
+end
+reset
 op
 let iop = i(Vio)
 set iop_s = "$&iop"
@@ -62,17 +74,15 @@ set pm_s = "$&pm"
 set fc_s = "$&fc"
 set lg0_s = "$&lg0_db"
 set ph0_s = "$&ph0"
-tran 50n 60u
-meas tran itr avg i(Vio) from=50u to=60u
 let iop_ua = $iop_s * 1e6
-let itr_ua = itr * 1e6
+let itr_ua = $itr_s * 1e6
 echo "iout_op_ua = $&iop_ua"
 echo "iout_tran_ua = $&itr_ua"
 echo "loop_dc_gain_db = $lg0_s"
 echo "loop_phase_low_deg = $ph0_s"
 echo "crossover_hz = $fc_s"
-let dev = abs($iop_s - itr) / itr
-if (itr > 1e-6) and (dev < 0.02)
+let dev = abs($iop_s - $itr_s) / $itr_s
+if ($itr_s > 1e-6) and (dev < 0.02)
   echo "pm_deg = $pm_s"
 else
   echo "operating point differs from the transient (no figure)"

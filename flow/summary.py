@@ -1,8 +1,12 @@
-"""Markdown tables from `signoff sim` run folders: python3 flow/summary.py corners|mc FOLDER...
+"""Markdown tables from `signoff sim` run folders: python3 flow/summary.py corners|mc|sweep ...
 
-corners: for each bench, each run's printed figures (name = number) that the table names.
+corners FOLDER...: for each bench, each run's printed figures (name = number) that the table
+names.
 mc FIGURE=FOLDER...: the samples' FIGURE: mean, sigma, sigma/mean with its 95 % interval.
-A folder with no run, or a run with no figure, is an error, never an empty row.
+sweep FIGURE TARGET PARAM=FOLDER...: FIGURE of a run swept by --at PARAM, a row a corner and a
+column a value, then the greatest and every figure over TARGET.
+A folder with no run is an error; a run that printed no figure reads 'no figure', never an
+empty cell.
 """
 import math
 import re
@@ -50,6 +54,44 @@ def corners(folders):
             print(f"| {log.parent.name} | " + " | ".join(cells) + " |")
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text):
+    match = re.fullmatch(r"(-?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    return float(match[1]) * SUFFIX.get(match[2], 1)
+
+
+def sweep(args):
+    figure, target = args[0], float(args[1])
+    for arg in args[2:]:
+        param, folder = arg.split("=", 1)
+        got = {}
+        for log in runs(folder):
+            corner, sep, value = log.parent.name.rpartition(f"_{param}_")
+            if not sep:
+                sys.exit(f"summary: {log.parent.name} in {folder} is not swept by {param}")
+            got[corner, value] = figures(log).get(figure)
+        corners = sorted({c for c, _ in got})
+        values = sorted({v for _, v in got}, key=number)
+        print(f"\n### {figure} by {param} ({folder})\n")
+        print("| corner | " + " | ".join(f"{param} {v}" for v in values) + " |")
+        print("|---" * (len(values) + 1) + "|")
+        for c in corners:
+            cells = ["no run" if (c, v) not in got else "no figure" if got[c, v] is None
+                     else f"{got[c, v]:.4g}" for v in values]
+            print(f"| {c} | " + " | ".join(cells) + " |")
+        shown = [(x, c, v) for c in corners for v in values if (x := got.get((c, v))) is not None]
+        if shown:
+            worst = max(shown)
+            print(f"\nGreatest: {worst[0]:.4g} ({worst[1]}, {param} {worst[2]}).", end=" ")
+        over = [f"{x:.4g} ({c}, {param} {v})" for x, c, v in shown if x > target]
+        print(f"Over {args[1]}: " + ("; ".join(over) if over else "none") + ".")
+        if len(shown) < len(corners) * len(values):
+            print(f"{len(corners) * len(values) - len(shown)} of {len(corners) * len(values)} "
+                  f"runs gave no {figure} (no run or no figure).")
+
+
 def chi2(p, n):
     """Wilson-Hilferty approximation of the chi-square quantile."""
     z = {0.025: -1.959964, 0.975: 1.959964}[p]
@@ -76,6 +118,6 @@ def mc(folders):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3 or sys.argv[1] not in ("corners", "mc"):
+    if len(sys.argv) < 3 or sys.argv[1] not in ("corners", "mc", "sweep"):
         sys.exit(__doc__)
-    {"corners": corners, "mc": mc}[sys.argv[1]](sys.argv[2:])
+    {"corners": corners, "mc": mc, "sweep": sweep}[sys.argv[1]](sys.argv[2:])

@@ -4,8 +4,21 @@ PYTHON ?= python3
 CROSSED := sf_cold_wcs,sf_cold_bcs,sf_hot_wcs,sf_hot_bcs,fs_cold_wcs,fs_cold_bcs,fs_hot_wcs,fs_hot_bcs,ff_cold_hi,ff_hot_lo,ss_hot_hi,tt_rc_wb,tt_rc_bw,ss_cold_capb,ff_hot_capw
 LOCKED := tt,ss_cold,ss_hot,ff_hot
 BLOCKS := core bias amp start out ctl
+RAMPS := 1u,3u,10u,30u,100u
+DIPS := 0.3,0.5,0.6
+START_TARGET_US := 12
 
-.PHONY: corners mc
+.PHONY: corners corners-start mc
+
+# Start-up outside the row's two ramps, at the locked corners with the core extracted:
+# startup at each ramp, and dip (AVDD from the running state to each level for 20 us)
+define START_SWEEPS
+	@rm -rf build/corners/ramps build/corners/dips && mkdir -p build/corners
+	@echo "== startup at ramps of $(RAMPS) s, locked corners"
+	@$(SIGNOFF) sim signoff/dowref.toml startup --corner $(LOCKED) --at tramp=$(RAMPS) --out build/corners/ramps > build/corners/ramps.log 2>&1 || true
+	@echo "== dip to $(DIPS) V for 20 us, locked corners"
+	@$(SIGNOFF) sim benches/crossed.toml dip --corner $(LOCKED) --at vdip=$(DIPS) --out build/corners/dips > build/corners/dips.log 2>&1 || true
+endef
 
 corners: build
 	@rm -rf build/corners && mkdir -p build/corners
@@ -16,6 +29,7 @@ corners: build
 	done
 	@echo "== margins (schematic) at the crossed and locked corners"
 	@$(SIGNOFF) sim benches/crossed.toml margins --schematic --corner $(CROSSED),$(LOCKED) --out build/corners/margins > build/corners/margins.log 2>&1 || true
+	$(START_SWEEPS)
 	@echo "== blk_ctl at its three corners"
 	@set -e; for c in "tt 27" "ss -40" "ff 125"; do set -- $$c; \
 	  sed -e "s/mos_tt/mos_$$1/g" -e "s/^\.temp 27/.temp $$2/" -e "s#\.\./analog/#$(CURDIR)/analog/#" benches/blk_ctl.sp > build/corners/blk_ctl_$$1.sp; \
@@ -27,8 +41,18 @@ corners: build
 	   echo "Each table: the figures that each run printed; 'no figure' where a run printed none."; \
 	   $(PYTHON) flow/summary.py corners build/corners/iout build/corners/linereg build/corners/startup build/corners/tcopy build/corners/loop build/corners/margins; \
 	   echo; echo "### blk_ctl (tt 27 C, ss -40 C, ff 125 C)"; echo; \
-	   for c in tt ss ff; do echo "- $$c: `grep -E '^[a-z_0-9]+ = ' build/corners/blk_ctl_$$c.log | tr '\n' ' '`"; done; } > doc/corners.md
+	   for c in tt ss ff; do echo "- $$c: `grep -E '^[a-z_0-9]+ = ' build/corners/blk_ctl_$$c.log | tr '\n' ' '`"; done; \
+	   echo; echo "## Start-up outside the row's two ramps (locked corners, core extracted)"; echo; \
+	   echo "tsettle_us: from AVDD passing 1.14 V until IOUT stays within 5 % of its final value;"; \
+	   echo "startup at each ramp, dip with AVDD from the running state to each level for 20 us"; \
+	   echo "(1 us edges). Design target $(START_TARGET_US) us, not gated."; \
+	   $(PYTHON) flow/summary.py sweep tsettle_us $(START_TARGET_US) tramp=build/corners/ramps vdip=build/corners/dips; } > doc/corners.md
 	@echo "doc/corners.md written"
+
+# the start-up sweeps alone, printed and not recorded
+corners-start: build
+	$(START_SWEEPS)
+	@$(PYTHON) flow/summary.py sweep tsettle_us $(START_TARGET_US) tramp=build/corners/ramps vdip=build/corners/dips
 
 mc: build
 	@rm -rf build/mc && mkdir -p build/mc

@@ -192,3 +192,15 @@ runs of signoff's psrr run deck), ripples of 10 mV, 100 uV and 10 uV on AVDD, th
 The first AC run found no operating point at tt: with the transient's tolerances
 (reltol 1e-6) gmin and source stepping failed from the transient's node voltages. The
 operating point now uses reltol 1e-3 and rshunt 1e12, as the loop deck does (F12).
+
+## F20 The loop deck lost a mismatch sample at ss_hot
+`loop` with `--samples 50` at ss_hot, core extracted: sample 15 printed no phase margin.
+Its operating point, started from fixed node guesses (PG 0.50 V against 0.45 V
+running, VB1 0.65 against 0.50, NT 0.30 against 0.16), met singular matrices at
+the npn13G2 emitter and self-heating nodes; gmin and source stepping failed, and the run
+stopped with "timestep too small". Fix: the deck powers up by a supply ramp in a
+transient first (uic, from 0 V), sets the node guesses of PG, PGX, VB1, VB2, D1, NT, NR
+and VE to that transient's last values (alterparam, reset), then solves the operating
+point; the check of its IOUT against the transient's stays. Result: 50 of 50 samples
+with a figure, 62.68 deg worst, the 49 others unchanged to the printed digits; tt,
+ss_cold, ss_hot, ff_hot 72.05, 78.88, 64.63, 74.33 deg as before.
