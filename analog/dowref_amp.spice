@@ -2,7 +2,7 @@
 * Systematic offset -5 to -8 mV at tt (iout): na sits near VDD - 0.4 V and PG near
 * VDD - 0.66 V, so the pair's drains differ; it moves M3's VSD against M4's by as much.
 .subckt dowref_amp VDD VSS D1 VB2 PG PDB FSB
-* pair 4u/1u in weak inversion: its VGS leaves PG room to reach VDD - 0.68 V at fs, -40 C, 1.14 V
+* pair 8u/2u in weak inversion: its VGS leaves PG room to reach VDD - 0.68 V at fs, -40 C, 1.14 V
 XMA  na  D1  cs  VSS sg13_lv_nmos w=8u l=2u
 XMB  PG  VB2 cs  VSS sg13_lv_nmos w=8u l=2u
 XLA  na  na  VDD VDD sg13_lv_pmos w=2u l=8u

@@ -18,7 +18,10 @@ XMCO  XO    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
 XMCT  XT    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
 * cascodes: W/L 320, weak inversion, VDSsat near its 0.14 V floor at 125 C
 XMKO  IOUT  VCP  XO  VDD sg13_lv_pmos w=160u l=0.5u ng=16
-XMKT  ATEST VCPT XT  VDD sg13_lv_pmos w=160u l=0.5u ng=16
+XMKT  KT    VCPT XT  VDD sg13_lv_pmos w=160u l=0.5u ng=16
+* ATEST's switch, on at VSG = V(ATEST): 60u keeps its VSD near 1.5 mV at 0.7 V, 1.14 V,
+* 125 C; its drain on ATEST is the inner fingers, the pin's only junction
+XMSW  ATEST TENB KT  VDD sg13_lv_pmos w=60u l=0.13u ng=6
 
 * cascode gate VB = VDD - VSD(XMBT) - VSG(XMBR), both from PG: a bias chain hung on PO
 * left the loop deck's operating point unsolved at ss_cold
@@ -40,4 +43,11 @@ XMPU  VCP   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XMTN  VCPT  TEN  VCP VSS sg13_lv_nmos w=1u l=0.5u
 XMTP  VCPT  TENB VCP VDD sg13_lv_pmos w=1u l=0.5u
 XMTU  VCPT  TEN  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* KT pulled down when off (0.45 V at ff, 125 C): XMSW sits at VSG under -0.6 V and the
+* cascode's leakage (165 nA at ff, 125 C) goes to VSS, not to the pin. The copy's gate
+* stays on PO: switched, it would dump its charge on PO, which IOUT shares
+XMPD  kp    TEN  KT  VDD sg13_lv_pmos w=0.5u l=0.5u
+* pull-down open in PD: KT floats up, and the leakage from AVDD through the copy, the
+* cascode and the switch all off is less than through copy and cascode into the pull-down
+XMPE  VSS   PD   kp  VDD sg13_lv_pmos w=0.5u l=0.5u
 .ends dowref_out

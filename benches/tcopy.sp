@@ -1,6 +1,8 @@
 * dowref tcopy: the ATEST copy against IOUT, route mode (TSEL_D high), IOUT at
 * 0.55 V and ATEST at vatest (0.4 and 0.7 V by the row). A dead or moving loop
 * prints no figure. The saturation margins of both copies and cascodes are printed.
+* TSEL_D falls at 81 us: ATEST's current with the route off (atest_off_na) over 110 to
+* 120 us, printed only when it moved under 2 % (or 0.1 nA) since 100 to 110 us.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
@@ -8,7 +10,7 @@
 Va   avdd   0 pwl(0 0 10u {vdd})
 Vd   dvdd   0 pwl(0 0 10u {dvdd})
 Vpd  pd_in   0 0
-Vts  tsel_in 0 pwl(0 0 10u {dvdd})
+Vts  tsel_in 0 pwl(0 0 10u {dvdd} 81u {dvdd} 81.1u 0)
 Vfs  fs_in   0 0
 * PD_D, TSEL_D, FS_D from the kit's buffers on DVDD
 Xbpd pd_d   pd_in   dvdd 0 sg13g2_buf_1
@@ -18,8 +20,8 @@ Vio  iout   0 0.55
 Vat  atest  0 {vatest}
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .control
-save i(Vio) i(Vat) @n.x1.xout.xmco.nsg13_lv_pmos[vds] @n.x1.xout.xmco.nsg13_lv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmct.nsg13_lv_pmos[vds] @n.x1.xout.xmct.nsg13_lv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss]
-tran 20n 80u uic
+save i(Vio) i(Vat) @n.x1.xout.xmco.nsg13_lv_pmos[vds] @n.x1.xout.xmco.nsg13_lv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmct.nsg13_lv_pmos[vds] @n.x1.xout.xmct.nsg13_lv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] @n.x1.xout.xmsw.nsg13_lv_pmos[vds]
+tran 20n 120u uic
 meas tran io avg i(Vio) from=70u to=80u
 meas tran io0 avg i(Vio) from=60u to=70u
 meas tran iat avg i(Vat) from=70u to=80u
@@ -51,5 +53,27 @@ meas tran vds_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vds] at=80u
 meas tran vdss_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] at=80u
 let m_xmkt = (abs(vds_xmkt) - abs(vdss_xmkt)) * 1000
 echo "sat_margin_xmkt_mv = $&m_xmkt"
+* the ATEST switch's drop, taken from the cascode's room
+meas tran vds_xmsw find @n.x1.xout.xmsw.nsg13_lv_pmos[vds] at=80u
+let vsd_xmsw_mv = abs(vds_xmsw) * 1000
+echo "vsd_xmsw_mv = $&vsd_xmsw_mv"
+* route off
+meas tran iaf avg i(Vat) from=110u to=120u
+meas tran iaf0 avg i(Vat) from=100u to=110u
+let tlast = time[length(time) - 1]
+if tlast < 119.9e-6
+  echo "transient ended at $&tlast s, short of 120 us (no off figure)"
+else
+  let tol = 0.02 * abs(iaf)
+  if tol < 1e-10
+    let tol = 1e-10
+  end
+  if abs(iaf - iaf0) < tol
+    let atest_off_na = iaf * 1e9
+    echo "atest_off_na = $&atest_off_na"
+  else
+    echo "ATEST's off current still moving: $&iaf0 then $&iaf A (no figure)"
+  end
+end
 .endc
 .end

@@ -204,3 +204,21 @@ and VE to that transient's last values (alterparam, reset), then solves the oper
 point; the check of its IOUT against the transient's stays. Result: 50 of 50 samples
 with a figure, 62.68 deg worst, the 49 others unchanged to the printed digits; tt,
 ss_cold, ss_hot, ff_hot 72.05, 78.88, 64.63, 74.33 deg as before.
+
+## F21 ATEST passed 180 nA with the route off
+With TEN low the ATEST cascode (W/L 320, L 0.5u) had its gate at AVDD but its source on
+the copy, which stayed on, so it ran at VSG 0: 183 nA into ATEST at 0.4 V and 176 nA at
+0.7 V at ff, 125 C, 28 nA at ss, 125 C (tcopy with a route-off phase, four corners); a
+test bus shared by several blocks sums that. Tried: the copy's gate taken to AVDD as
+well. It left 39 nA at ff, 125 C: 22 nA through the copy and cascode off in series, set
+by the copy (W/L 30 at VSG 0), and 17 nA from the cascode's drain junction on the pin
+(hand runs of the tcopy deck with the devices' currents); it would also dump the copy's
+gate charge on PO, which IOUT shares, at each load of route. Fix: a 60u/0.13u PMOS
+switch on TENB between the cascode and ATEST, whose inner drain is the pin's only
+junction, and the node between pulled down while the route is off, so the switch sits at
+VSG under -0.6 V and the cascode's leakage goes to VSS; the pull-down opens in PD, where
+the three devices off in series leak less from AVDD. Result (tcopy, four corners):
+ATEST off 6.4 nA at ff_hot (0.4 V; 4.4 nA at 0.7 V), 4.3 nA at ss_hot, 0.02 nA at tt;
+err_pct 0.149 % worst (ff_hot, 0.4 V); the switch takes 1.5 mV of the cascode's margin
+at ss_hot, 0.7 V (58.3 mV left) and 2.2 mV at ss_cold; pd_current 157.4 nA at ff_hot
+against 163.5 nA before.
