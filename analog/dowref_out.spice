@@ -18,7 +18,7 @@ XMCO  XO    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
 XMCT  XT    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
 * cascodes: W/L 320, weak inversion, VDSsat near its 0.14 V floor at 125 C
 XMKO  IOUT  VCP  XO  VDD sg13_lv_pmos w=160u l=0.5u ng=16
-XMKT  KT    VCPT XT  VDD sg13_lv_pmos w=160u l=0.5u ng=16
+XMKT  KT    VBT  XT  VDD sg13_lv_pmos w=160u l=0.5u ng=16
 * ATEST's switch, on at VSG = V(ATEST): 60u keeps its VSD near 1.5 mV at 0.7 V, 1.14 V,
 * 125 C; its drain on ATEST is the inner fingers, the pin's only junction
 XMSW  ATEST TENB KT  VDD sg13_lv_pmos w=60u l=0.13u ng=6
@@ -34,20 +34,24 @@ XMBT  YB    PG   VDD VDD sg13_lv_pmos w=20u l=8u ng=2
 * (+0.3u is about -4 mV on the copy); 50 mV or more on each at the crossed corners
 XMBR  VB    VB   YB  VDD sg13_lv_pmos w=3.35u l=4u
 
-* power-down: PO, VB cut off and the cascode gates lifted to VDD
+* power-down: PO, VB cut off and the cascode gates lifted to VDD (VBT above)
 XPOU  po    PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XMSP  VCP   PD   VB  VDD sg13_lv_pmos w=0.5u l=1u
 XMPU  VCP   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
-* test switch: VCPT = VCP when TEN, else VDD (ATEST off, leakage only)
-XMTN  VCPT  TEN  VCP VSS sg13_lv_nmos w=1u l=0.5u
-XMTP  VCPT  TENB VCP VDD sg13_lv_pmos w=1u l=0.5u
-XMTU  VCPT  TEN  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-* KT pulled down when off (0.45 V at ff, 125 C): XMSW sits at VSG under -0.6 V and the
-* cascode's leakage (165 nA at ff, 125 C) goes to VSS, not to the pin. The copy's gate
-* stays on PO: switched, it would dump its charge on PO, which IOUT shares
-XMPD  kp    TEN  KT  VDD sg13_lv_pmos w=0.5u l=0.5u
-* pull-down open in PD: KT floats up, and the leakage from AVDD through the copy, the
-* cascode and the switch all off is less than through copy and cascode into the pull-down
-XMPE  VSS   PD   kp  VDD sg13_lv_pmos w=0.5u l=0.5u
+* ATEST's cascode gate VBT from a chain of its own, VB's at a quarter of the current:
+* on VCP, KT's swing at each load of route kicked IOUT's cascode gate by 60 mV
+XMNT  VBT   NG   VSS VSS sg13_lv_nmos w=0.5u l=8u
+XMBU  YT    PG   VDD VDD sg13_lv_pmos w=5u l=8u
+XMBS  VBT   VBT  YT  VDD sg13_lv_pmos w=0.84u l=4u
+XMPT  VBT   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* route off: the ATEST copy's current steered to VSS, so that copy and cascode never
+* switch; switched, their charge reached PO and IOUT moved 20 % at each load of route
+* (doc/failures.md). XMSW then sits at VSG near -0.5 V
+XMDN  KT    TENB kd  VSS sg13_lv_nmos w=1u l=0.5u
+* into a diode near the pin's level (VGS 0.5 V at I): KT moves by tens of mV at a load
+XMDD  kd    kd   ke  VSS sg13_lv_nmos w=3u l=1u
+* open in PD, where the cascodes are off; W/L 1/4: 1 um wide off, it leaked 9 nA more
+* at ff, 125 C
+XMDE  ke    PDB  VSS VSS sg13_lv_nmos w=0.5u l=2u
 .ends dowref_out

@@ -35,6 +35,7 @@ SEQUENCES = [
     (140 * US, KEY, 0b11, "KEY + 11: forced-start check"),
     (170 * US, KEY, 0b10, "KEY + 10: route, releases fs"),
     (210 * US, KEY, 0b00, "KEY + 00: normal"),
+    (240 * US, KEY, 0b10, "KEY + 10 from 00: route, IOUT delivered"),
 ]
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "top_stim.vec")

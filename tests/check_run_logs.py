@@ -1,0 +1,49 @@
+"""Fails on any ngspice error line in the run logs under a folder, and when it finds no log.
+
+signoff says that any ngspice error voids a run, but a run of top whose .control section
+stopped on "Error: RHS ... invalid" was judged all the same (signoff/pending,
+signoff_ngspice_errors); this stands in until it is mended.
+    python3 tests/check_run_logs.py build/signoff
+    python3 tests/check_run_logs.py --self-test
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ERROR = re.compile(r"^(Error\b|PPerror\b|.*\bfatal error\b)", re.I)
+CASES = Path(__file__).resolve().parent / "cases/run_logs"
+
+
+def errors(folder):
+    logs = sorted(Path(folder).rglob("run.log"))
+    found = []
+    for log in logs:
+        for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+            if ERROR.match(line):
+                found.append(f"{log}:{number}: {line.strip()}")
+    return logs, found
+
+
+def main(argv):
+    if argv == ["--self-test"]:
+        _, bad = errors(CASES / "bad")
+        _, good = errors(CASES / "good")
+        ok = len(bad) == 2 and not good
+        print(f"run-log check on its cases: {len(bad)} of 2 errors found in bad/, {len(good)} in good/")
+        return 0 if ok else 1
+    if len(argv) != 1:
+        print(__doc__)
+        return 2
+    logs, found = errors(argv[0])
+    if not logs:
+        print(f"run-log check: no run.log under {argv[0]}")
+        return 1
+    for line in found:
+        print(line)
+    print(f"run-log check: {len(logs)} logs, {len(found)} ngspice error lines")
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

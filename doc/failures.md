@@ -222,3 +222,33 @@ ATEST off 6.4 nA at ff_hot (0.4 V; 4.4 nA at 0.7 V), 4.3 nA at ss_hot, 0.02 nA a
 err_pct 0.149 % worst (ff_hot, 0.4 V); the switch takes 1.5 mV of the cascode's margin
 at ss_hot, 0.7 V (58.3 mV left) and 2.2 mV at ss_cold; pd_current 157.4 nA at ff_hot
 against 163.5 nA before.
+
+## F22 top's error count never counted
+top added each wrong response to a vector named ne, which ngspice reads as the operator
+"not equal": `let ne = ne + 1` stopped with "Error: RHS "ne + 1" invalid" and
+mode_errors stayed 0. It showed once a check failed (the load of 10 from 00, F23), and
+signoff judged that run all the same (signoff/pending, signoff_ngspice_errors). Fix: the
+count is nerr, and tests/check_run_logs.py fails `make test` on any ngspice error line
+in the runs' logs. With the count working, every earlier check of top passed at the four
+corners (signoff sim top on the design of F23's second step), the new one aside.
+
+## F23 Loading route from 00 moved IOUT by 20 to 78 %
+top's load of 10 from 00 with IOUT delivered, at tt: IOUT fell to 2.7 uA for 0.1 us and
+overshot to 13.7 uA, settled within 0.5 us. Three couplings, found one after another by
+hand runs of top at tt with the nodes saved:
+- ATEST's cascode gate, held at AVDD while off, was switched onto VCP, IOUT's cascode
+  gate: VCP jumped from 0.64 to 0.88 V (78 % with the ATEST switch of F21).
+- With that gate on a bias chain of its own, the ATEST copy itself still switched: its
+  drain fell from AVDD by 0.2 V, and its gate-drain capacitance, large in triode, pulled
+  PO down by 11 mV (20 %, 18 to 30 % over the four corners). Slower switches on the
+  cascode gate (0.15u/4u, 0.15u/12u) left 15 and 9 %.
+- With the copy's current steered to VSS while the route is off, so that copy and
+  cascode never switch, the cascode's drain KT swung from 40 mV to the pin's 0.55 V and
+  kicked VCP by 60 mV through the cascode (9 to 30 %); with the chain of its own as well,
+  1.0 to 3.2 %.
+Fix: all three together, with the steered current taken into a diode near the pin's
+level (VGS about 0.5 V), so KT moves by tens of mV. IOUT's largest deviation through the
+load: 0.62, 0.74, 0.28 and 0.57 % at tt, ss_cold, ss_hot and ff_hot (signoff sim top,
+four corners; top counts more than 1 % as a mode error). Cost: the ATEST copy draws its
+10 uA in every mode but power-down, iq 78.2 uA at tt against 67.5 (limit 90); the
+chain's 0.3 uA; pd_current 164.5 nA at ff_hot against 157.4.
