@@ -18,7 +18,7 @@ XMCO  XO    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
 XMCT  XT    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
 * cascodes: W/L 320, weak inversion, VDSsat near its 0.14 V floor at 125 C
 XMKO  IOUT  VCP  XO  VDD sg13_lv_pmos w=160u l=0.5u ng=16
-XMKT  KT    VBT  XT  VDD sg13_lv_pmos w=160u l=0.5u ng=16
+XMKT  KT    VBG  XT  VDD sg13_lv_pmos w=160u l=0.5u ng=16
 * ATEST's switch, on at VSG = V(ATEST): 60u keeps its VSD near 1.5 mV at 0.7 V, 1.14 V,
 * 125 C; its drain on ATEST is the inner fingers, the pin's only junction
 XMSW  ATEST TENB KT  VDD sg13_lv_pmos w=60u l=0.13u ng=6
@@ -34,24 +34,27 @@ XMBT  YB    PG   VDD VDD sg13_lv_pmos w=20u l=8u ng=2
 * (+0.3u is about -4 mV on the copy); 50 mV or more on each at the crossed corners
 XMBR  VB    VB   YB  VDD sg13_lv_pmos w=3.35u l=4u
 
-* power-down: PO, VB cut off and the cascode gates lifted to VDD (VBT above)
+* power-down: PO, VB cut off and the cascode gates lifted to VDD (VBG below)
 XPOU  po    PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XMSP  VCP   PD   VB  VDD sg13_lv_pmos w=0.5u l=1u
 XMPU  VCP   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
-* ATEST's cascode gate VBT from a chain of its own, VB's at a quarter of the current:
-* on VCP, KT's swing at each load of route kicked IOUT's cascode gate by 60 mV
-XMNT  VBT   NG   VSS VSS sg13_lv_nmos w=0.5u l=8u
-XMBU  YT    PG   VDD VDD sg13_lv_pmos w=5u l=8u
-XMBS  VBT   VBT  YT  VDD sg13_lv_pmos w=0.84u l=4u
-XMPT  VBT   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* ATEST's cascode gate VBG from a chain of its own, a copy of VB's: on VCP, KT's swing
+* at each load of route kicked IOUT's cascode gate by 60 mV. At a quarter of the current
+* in narrow devices it missed VB by tens of mV and left the ATEST copy 28 mV over VDSsat
+XMNT  VBT   NG   VSS VSS sg13_lv_nmos w=2u l=8u
+XMBU  YT    PG   VDD VDD sg13_lv_pmos w=20u l=8u ng=2
+XMBS  VBT   VBT  YT  VDD sg13_lv_pmos w=3.35u l=4u
+* as XMSP and XMPU: VBT left to float low in PD, since the long XMNT leaks with VBT high
+XMSQ  VBG   PD   VBT VDD sg13_lv_pmos w=0.5u l=1u
+XMPT  VBG   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 * route off: the ATEST copy's current steered to VSS, so that copy and cascode never
 * switch; switched, their charge reached PO and IOUT moved 20 % at each load of route
 * (doc/failures.md). XMSW then sits at VSG near -0.5 V
 XMDN  KT    TENB kd  VSS sg13_lv_nmos w=1u l=0.5u
 * into a diode near the pin's level (VGS 0.5 V at I): KT moves by tens of mV at a load
 XMDD  kd    kd   ke  VSS sg13_lv_nmos w=3u l=1u
-* open in PD, where the cascodes are off; W/L 1/4: 1 um wide off, it leaked 9 nA more
-* at ff, 125 C
-XMDE  ke    PDB  VSS VSS sg13_lv_nmos w=0.5u l=2u
+* open in PD, where the cascodes are off; L 1u: at 0.5u it leaked 9 nA more at ff, 125 C,
+* at W/L 1/4 it starved the diode at ss, 125 C and IOUT moved 7 % at the load of route
+XMDE  ke    PDB  VSS VSS sg13_lv_nmos w=1u l=1u
 .ends dowref_out

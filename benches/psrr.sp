@@ -146,8 +146,8 @@ else
     echo "vsg_po_1meg_db = $&r"
     let r = db((v(avdd)[60] - v(x1.xout.vcp)[60]) / v(avdd)[60])
     echo "vsg_vcp_1meg_db = $&r"
-    let r = db((v(avdd)[60] - v(x1.xout.vbt)[60]) / v(avdd)[60] + 1e-12)
-    echo "vsg_vbt_1meg_db = $&r"
+    let r = db((v(avdd)[60] - v(x1.xout.vbg)[60]) / v(avdd)[60] + 1e-12)
+    echo "vsg_vbg_1meg_db = $&r"
     let r = db(v(x1.xout.nd)[60] / v(avdd)[60])
     echo "vgs_nd_1meg_db = $&r"
     let gap = abs($rt_s - rej_1meg_ac_db)

@@ -19,7 +19,7 @@ CASES = ROOT / "tests/cases"
 VDD = 1.2
 TOLERANCE_DB = 0.5
 NODES = {"vsg_pg_1meg_db": -20.0, "vsg_po_1meg_db": -40.0, "vsg_vcp_1meg_db": -60.0,
-         "vsg_vbt_1meg_db": -80.0, "vgs_nd_1meg_db": 20 * math.log10(0.5)}
+         "vsg_vbg_1meg_db": -80.0, "vgs_nd_1meg_db": 20 * math.log10(0.5)}
 
 
 def flat(db):

@@ -16,14 +16,14 @@ R7  nr   VSS 1k
 R8  ve   VSS 1k
 .ends psrr_nodes
 
-* PO -40 dB, VCP -60 dB, VBT -80 dB from AVDD; nd half of AVDD to VSS, -6.02 dB
+* PO -40 dB, VCP -60 dB, VBG -80 dB from AVDD; nd half of AVDD to VSS, -6.02 dB
 .subckt psrr_out AVDD VSS
 R1  AVDD po   1k
 R2  po   VSS  99k
 R3  AVDD vcp  1k
 R4  vcp  VSS  999k
-R5  AVDD vbt  1k
-R6  vbt  VSS  9999k
+R5  AVDD vbg  1k
+R6  vbg  VSS  9999k
 R7  AVDD nd   1k
 R8  nd   VSS  1k
 .ends psrr_out

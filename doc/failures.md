@@ -247,8 +247,11 @@ hand runs of top at tt with the nodes saved:
   kicked VCP by 60 mV through the cascode (9 to 30 %); with the chain of its own as well,
   1.0 to 3.2 %.
 Fix: all three together, with the steered current taken into a diode near the pin's
-level (VGS about 0.5 V), so KT moves by tens of mV. IOUT's largest deviation through the
-load: 0.62, 0.74, 0.28 and 0.57 % at tt, ss_cold, ss_hot and ff_hot (signoff sim top,
-four corners; top counts more than 1 % as a mode error). Cost: the ATEST copy draws its
-10 uA in every mode but power-down, iq 78.2 uA at tt against 67.5 (limit 90); the
-chain's 0.3 uA; pd_current 164.5 nA at ff_hot against 157.4.
+level (VGS about 0.5 V), so KT moves by tens of mV, and ATEST's gate chain a full copy of
+VB's, cut from its gate in PD as VB's is: at a quarter of the current in narrow devices
+it missed VB, left the ATEST copy 28 mV over VDSsat at ss_cold, and its ripple reached PO
+through the copy (psrr at ss_hot 4.9 dB against 12.3). IOUT's largest deviation through
+the load: 0.55, 0.59, 0.21 and 0.53 % at tt, ss_cold, ss_hot and ff_hot (signoff sim
+top, four corners; top counts more than 1 % as a mode error). Cost: the ATEST copy draws
+its 10 uA in every mode but power-down, and the chain 1.25 uA (iq in the CI run);
+pd_current 171.2 nA at ff_hot against 157.4 (signoff sim pd).
