@@ -57,7 +57,7 @@ $(PLOT_PYTHON):
 model: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) model/dvfs.py
 
-# Figures 1 to 3 of the datasheet, from signoff sim runs at this commit
+# Figures 1 to 3 and 6 of the datasheet, from signoff sim runs at this commit
 plots: $(PLOT_PYTHON) build
 	$(PLOT_PYTHON) doc/plots.py
 

@@ -67,6 +67,46 @@ def main():
         mod)
     add("IOUT, drawn core's own configuration", span(core["core_iout"], "tt", 4), "uA",
         "tt, 27 C; signoff/dowref_core.toml's core bench, four corners", f"extraction, {run}")
+    logs = lambda bench: sorted((folder / "dowref/spec" / bench).glob("*/run.log"))
+
+    def printed(bench, name):
+        found = {}
+        for log in logs(bench):
+            hit = re.search(rf"^{name} = (\S+)", log.read_text(), re.M)
+            if hit:
+                found[log.parent.name] = float(hit[1])
+        if not found:
+            raise SystemExit(f"datasheet: no {name} in the {bench} runs")
+        return found
+
+    def corners(found, digits=3):
+        keys = sorted(found, key=lambda k: [c in k for c in ("ff_hot", "ss_hot", "ss_cold", "tt")], reverse=True)
+        return "; ".join(f"{k} {number(found[k], digits)}" for k in keys)
+
+    least = printed("psrr", "rej_min_db")
+    hz = printed("psrr", "rej_min_hz")
+    table.append(f"| Supply rejection, least from 1 kHz to 10 MHz | {number(min(least.values()))} | | | dB | "
+                 f"{'; '.join(f'{k} {number(least[k])} at {number(hz[k] / 1e3)} kHz' for k in sorted(least))} "
+                 f"(Figure 4) | {ext} |")
+    off = printed("tcopy", "atest_off_na")
+    add("ATEST current, route off", ("", "", number(max(off.values()))), "nA",
+        "pin at 0.4 and 0.7 V, four corners, worst", ext)
+    sag = printed("top", "iout_sag_10_pct")
+    add("IOUT deviation while route is loaded", ("", number(sag["tt"]), number(max(sag.values()))), "%",
+        f"load of 10 from 00 with IOUT delivered, largest deviation; {corners(sag)}", ext)
+    glitch = {}
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
+        wave = folder / "dowref/spec/model" / corner / "check_restarts/wave.txt"
+        t, i = [], []
+        for line in wave.read_text().splitlines():
+            f = line.split()
+            t.append(float(f[0]))
+            i.append(abs(float(f[1])))
+        before = [x for tt, x in zip(t, i) if 45e-6 < tt < 50e-6]
+        peak = max(x for tt, x in zip(t, i) if 50e-6 <= tt < 50.5e-6)
+        glitch[corner] = peak / (sum(before) / len(before))
+    add("IOUT peak entering power-down, over IOUT", span([(k, v) for k, v in glitch.items()], "tt"), "",
+        "the model bench's restart at 50 us, transistors (Figure 2)", ext)
     starts = []
     for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
         log = (folder / "dowref/spec/model" / corner / "command.log").read_text()

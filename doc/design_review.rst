@@ -1,15 +1,17 @@
 Design review table
 ===================
 
-Every finding of the three reviews, with the test or run that shows it and its status:
+Every finding of the four reviews, with the test or run that shows it and its status:
 the review of the plan (R1 to R9), the second review of the plan (cases 1 to 3), the
-review of the first cut (V1 to V7) and the review of the plan for the drawn core (W1 to
-W5). "CI run" is the clean-clone run of ``.ci/run`` that the README quotes
-(commit 603d26a, ``signoff run`` on signoff/dowref.toml at tt, ss_cold, ss_hot and ff_hot
-with dowref_core extracted, and on signoff/dowref_core.toml). ``make corners`` and
-``make mc`` are recorded in doc/corners.md and doc/mc.md with their runs. Failure notes
-F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partly, open
-(listed in signoff/pending).
+review of the first cut (V1 to V7), the review of the plan for the drawn core (W1 to W5)
+and the review of the built specification (X1 to X11). "CI run" in rows R to W is the
+clean-clone run of ``.ci/run`` of commit 603d26a (``signoff run`` on signoff/dowref.toml
+at tt, ss_cold, ss_hot and ff_hot with dowref_core extracted, and on
+signoff/dowref_core.toml); "new CI run" in rows X is the clean-clone run that the README
+quotes now, @CI@. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
+doc/mc.md with their runs. Failure notes F1 to F23 are in doc/failures.md. Status:
+closed (the named run shows it), partly, open (listed in signoff/pending), recorded (a
+design target, not a row, with its figures).
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +149,66 @@ F1 to F17 are in doc/failures.md. Status: closed (the named run shows it), partl
      - Wire loads outside the core missed the decks that wire cells by hand
      - loop with and without analog/dowref_wires.spice, extracted core
      - closed: loop_pm with and without the estimate: tt 72.0 / 72.1, ss_cold 78.9 / 78.9, ss_hot 64.6 / 64.8, ff_hot 74.3 / 74.4 deg (with: CI run; without: signoff sim loop on a copy of commit b3418fe with analog/dowref_wires.spice emptied)
+   * - X1
+     - The stretch row had no attempt and no budget
+     - psrr at every corner with the curve from 1 kHz to 10 MHz and each gate node's
+       tracking at 1 MHz; doc/attempts/psrr_1meg.md
+     - open (signoff/pending, psrr_1meg_stretch): @PSRR@ (new CI run); the budget and
+       three recorded attempts, best @BEST@; none kept, since each lost start-up margin
+       and broke model_match
+   * - X2
+     - Circuit faults cannot reach a drawn cell
+     - carried out when dowref_amp and dowref_out are drawn
+     - open: C1 and C2 still patch the schematics, which run as schematic cells
+       (signoff/pending lists the five cells not drawn)
+   * - X3
+     - model_match had 0.4 points left at ss_hot
+     - model_match at every corner
+     - partly: no new time constant went into dowref_out, so the model is unchanged;
+       model_match @MM@ (new CI run). The attempts, whose filters the model does not
+       carry, read @MMA@ (doc/attempts/psrr_1meg.md)
+   * - X4
+     - A rejection filter's settling breaks the starts
+     - startup, top_function and model_match on each attempt at the four corners
+     - recorded: the filters' lag added @LAG@ to the start at ss_hot and ff_hot
+       (doc/attempts/psrr_1meg.md); no filter is in the design
+   * - X5
+     - Gate leakage through a filter resistor
+     - the copies' gate current at ff_hot before any series resistor; line_reg and
+       iout_range on the attempts
+     - recorded: @X5@
+   * - X6
+     - Switching the test copy on sags IOUT
+     - top loads 10 from 00 with IOUT delivered and counts a deviation over 1 %
+     - closed (F23): the load moved IOUT by 20 to 78 %; now @SAG@ (new CI run), with the
+       ATEST copy's current steered while off and ATEST's cascode gate on a chain of its
+       own; iq @IQ@ uA at tt for it
+   * - X7
+     - The psrr deck could not read 40 dB
+     - tests/test_psrr_known.py in make test; psrr at every corner
+     - closed (F19): stand-ins of 40 and 60 dB, a one-pole high pass and an unsettled
+       run read within 0.03 dB or print no figure (4 of 4); psrr's transient and AC
+       agree within @AGREE@ dB at every corner (new CI run)
+   * - X8
+     - Small slips in the built files
+     - reading
+     - closed: dowref_amp's pair comment names 8u/2u; the datasheet's glitch entering
+       power-down is generated from the run's model bench waves (doc/datasheet.py); the
+       datasheet's and plots' generators are in doc/
+   * - X9
+     - ATEST leaked in normal mode
+     - tcopy and top print ATEST's current with the route off at every corner
+     - closed (F21): @OFF@ nA at most (target 20 nA at ff, 125 C; 183 nA before)
+   * - X10
+     - Little room for the start outside the row's two ramps
+     - ``make corners``: startup at ramps of 1 to 100 us and dips to 0.3, 0.5 and 0.6 V
+       at the locked corners (doc/corners.md)
+     - open (design target 12 us, not a row): @X10@
+   * - X11
+     - The loop deck lost a mismatch sample on the extracted core
+     - ``make mc``'s loop run at ss_hot, 50 samples
+     - closed (F20): 50 of 50 with a figure, 62.68 deg worst (signoff sim loop
+       --samples 50 at ss_hot, the deck of commit 7bb27d1)
 
 Checked and not adopted in the review of the plan: mismatch at every corner. The
 specification names typical; ``make mc`` records the samples at every locked corner

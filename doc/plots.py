@@ -1,4 +1,4 @@
-"""Figures 1 to 4 of the datasheet from sign-off runs (make plots); the drawn core's is make
+"""Figures 1 to 3 and 6 of the datasheet from sign-off runs (make plots); Figure 4 is make
 layout's, Figure 5 make model's. Each figure's caption names the commit it was made at."""
 
 import csv
@@ -118,9 +118,9 @@ def rejection(tag):
     axis.set_ylabel("relative rejection (dVDD/VDD)/(dIOUT/IOUT) (dB)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, ncol=3, loc="upper center")
-    axis.set_title(f"Figure 4. Supply rejection, AC, core extracted (psrr bench, {tag})", fontsize=9)
+    axis.set_title(f"Figure 6. Supply rejection, AC, core extracted (psrr bench, {tag})", fontsize=9)
     figure.tight_layout()
-    figure.savefig(FIGURES / "4_rejection.png")
+    figure.savefig(FIGURES / "6_rejection.png")
 
 
 def main():

@@ -58,7 +58,7 @@ met and two rows on the kit's DRC deck listed in signoff/pending, which CI print
 | benches/model.py | the sign-off bench model: the fit on block runs and the comparison with the whole circuit |
 | model/dvfs.py | `make model`: DVFS supply sequences on the model, doc/dvfs.md and Figure 5 |
 | flow/config.mk, flow/dowref_tmode.sdc, flow/run.sh, flow/*.tcl | the controller through the stock OpenROAD flow, the sign-off bench flow |
-| doc/plots.py, doc/datasheet.py | Figures 1 to 3; the datasheet's characteristics table from a sign-off run |
+| doc/plots.py, doc/datasheet.py | Figures 1 to 3 and 6; the datasheet's characteristics table from a sign-off run |
 | benches/*.sp | plain ngspice decks: one a row (iout, linereg, startup, iq, pd, tcopy, psrr, loop, top), core for the drawn core's row, margins (device margins, schematic only), blk_ctl and blk_tmode block decks; the mode pins come from the kit's sg13g2_buf_1 on DVDD |
 | benches/crossed.toml | the crossed corners of `make corners` |
 | signoff/dowref.toml, signoff/dowref_core.toml | the sign-off configurations; each includes the project's equal copy of its locked limits |
@@ -92,7 +92,7 @@ make corners  # the crossed corners, recorded in doc/corners.md (not gated)
 make mc       # mismatch at every locked corner and by block, recorded in doc/mc.md
 make model    # DVFS sequences on the model against 100 us of transistors, doc/dvfs.md
 make tmode    # the controller's bench and reset test in Icarus, and its d_cosim deck
-make plots    # Figures 1 to 3 of the datasheet from signoff sim runs
+make plots    # Figures 1 to 3 and 6 of the datasheet from signoff sim runs
 make datasheet RUN="..."   # the datasheet's characteristics from build/signoff
 ```
 

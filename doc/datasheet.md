@@ -80,8 +80,9 @@ Notes, from the same run unless named:
   (9.24 against 9.37 uA), which the fit does not see by design. At ss_cold the
   transistors have settled (9.06 uA), so the 2.4 % is the output block's and the supply
   term's share at -40 C, 1.14 V; the two were not measured apart.
-- Entering power-down, IOUT carries a glitch of 1.3 to 1.4 times its value for about
-  2 ns (Figure 2; about 10 fC). Entering the forced start, IOUT falls to 0.14 uA within
+- Entering power-down, IOUT carries a glitch of about 2 ns (Figure 2); its peak over
+  IOUT, from the model bench's restart waves of the run above, is in the table. Entering
+  the forced start, IOUT falls to 0.14 uA within
   5 us at tt.
 - The start-up after a 100 us ramp reads 0: the loop is running before AVDD reaches
   1.14 V.
@@ -160,5 +161,9 @@ on the model (doc/dvfs.md, Figure 5).
    layout/dowref_core.py).
 5. IOUT through DVFS supply steps and droops, on the model:
    [doc/figures/5_dvfs.png](figures/5_dvfs.png) (`make model`, model/dvfs.py).
+6. Supply rejection (dVDD/VDD)/(dIOUT/IOUT) from 1 kHz to 10 MHz, AC from AVDD at the
+   operating point, four corners, core extracted:
+   [doc/figures/6_rejection.png](figures/6_rejection.png) (`make plots`); the attempts on
+   it are in doc/attempts/psrr_1meg.md.
 
 Each figure's title names the commit it was made at.
