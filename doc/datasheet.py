@@ -87,7 +87,7 @@ def main():
     hz = printed("psrr", "rej_min_hz")
     table.append(f"| Supply rejection, least from 1 kHz to 10 MHz | {number(min(least.values()))} | | | dB | "
                  f"{'; '.join(f'{k} {number(least[k])} at {number(hz[k] / 1e3)} kHz' for k in sorted(least))} "
-                 f"(Figure 4) | {ext} |")
+                 f"(Figure 6) | {ext} |")
     off = printed("tcopy", "atest_off_na")
     add("ATEST current, route off", ("", "", number(max(off.values()))), "nA",
         "pin at 0.4 and 0.7 V, four corners, worst", ext)

@@ -8,7 +8,7 @@ and the review of the built specification (X1 to X11). "CI run" in rows R to W i
 clean-clone run of ``.ci/run`` of commit 603d26a (``signoff run`` on signoff/dowref.toml
 at tt, ss_cold, ss_hot and ff_hot with dowref_core extracted, and on
 signoff/dowref_core.toml); "new CI run" in rows X is the clean-clone run that the README
-quotes now, @CI@. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
+quotes now, commit eb96c27, 14 min 27 s, both configurations SIGNOFF PASS. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
 doc/mc.md with their runs. Failure notes F1 to F23 are in doc/failures.md. Status:
 closed (the named run shows it), partly, open (listed in signoff/pending), recorded (a
 design target, not a row, with its figures).
@@ -153,8 +153,8 @@ design target, not a row, with its figures).
      - The stretch row had no attempt and no budget
      - psrr at every corner with the curve from 1 kHz to 10 MHz and each gate node's
        tracking at 1 MHz; doc/attempts/psrr_1meg.md
-     - open (signoff/pending, psrr_1meg_stretch): @PSRR@ (new CI run); the budget and
-       three recorded attempts, best @BEST@; none kept, since each lost start-up margin
+     - open (signoff/pending, psrr_1meg_stretch): 5.60 dB at ss_cold, 7.13 at tt, 12.77 at ss_hot, 14.15 at ff_hot (new CI run); the budget and
+       three recorded attempts, best 28.35 dB at the worst corner (attempt 2); none kept, since each lost start-up margin
        and broke model_match
    * - X2
      - Circuit faults cannot reach a drawn cell
@@ -165,30 +165,30 @@ design target, not a row, with its figures).
      - model_match had 0.4 points left at ss_hot
      - model_match at every corner
      - partly: no new time constant went into dowref_out, so the model is unchanged;
-       model_match @MM@ (new CI run). The attempts, whose filters the model does not
-       carry, read @MMA@ (doc/attempts/psrr_1meg.md)
+       model_match 2.68 % at ss_hot (new CI run). The attempts, whose filters the model does not
+       carry, read 3.99 to 7.52 % at ss_hot (doc/attempts/psrr_1meg.md)
    * - X4
      - A rejection filter's settling breaks the starts
      - startup, top_function and model_match on each attempt at the four corners
-     - recorded: the filters' lag added @LAG@ to the start at ss_hot and ff_hot
+     - recorded: the filters' lag added 2.2 to 6.1 us at ss_hot and 1.1 to 2.5 us at ff_hot to the start at ss_hot and ff_hot
        (doc/attempts/psrr_1meg.md); no filter is in the design
    * - X5
      - Gate leakage through a filter resistor
      - the copies' gate current at ff_hot before any series resistor; line_reg and
        iout_range on the attempts
-     - recorded: @X5@
+     - recorded: the copies draw 0.98 nA of gate current at ff_hot at their VSG of 0.30 V (hand op, commit 0b72de2), so 0.3 mV allows 300 kOhm; the attempts' resistors stay under that, but their MOS capacitors behind XMSP at 4u moved VCP (the IOUT copy 39.5 mV over VDSsat at ss_cold against 53.5) and line_reg rose to 1.8 %
    * - X6
      - Switching the test copy on sags IOUT
      - top loads 10 from 00 with IOUT delivered and counts a deviation over 1 %
-     - closed (F23): the load moved IOUT by 20 to 78 %; now @SAG@ (new CI run), with the
+     - closed (F23): the load moved IOUT by 20 to 78 %; now 0.21 to 0.59 % (new CI run), with the
        ATEST copy's current steered while off and ATEST's cascode gate on a chain of its
-       own; iq @IQ@ uA at tt for it
+       own; iq 79.35 against 67.55 uA at tt for it
    * - X7
      - The psrr deck could not read 40 dB
      - tests/test_psrr_known.py in make test; psrr at every corner
      - closed (F19): stand-ins of 40 and 60 dB, a one-pole high pass and an unsettled
        run read within 0.03 dB or print no figure (4 of 4); psrr's transient and AC
-       agree within @AGREE@ dB at every corner (new CI run)
+       agree within 0.1 dB at every corner (new CI run)
    * - X8
      - Small slips in the built files
      - reading
@@ -198,7 +198,7 @@ design target, not a row, with its figures).
    * - X9
      - ATEST leaked in normal mode
      - tcopy and top print ATEST's current with the route off at every corner
-     - closed (F21): @OFF@ nA at most (target 20 nA at ff, 125 C; 183 nA before)
+     - closed (F21): 6.4 nA at most (target 20 nA at ff, 125 C; 183 nA before)
    * - X10
      - Little room for the start outside the row's two ramps
      - ``make corners``: startup at ramps of 1 to 100 us and dips to 0.3, 0.5 and 0.6 V

@@ -19,8 +19,9 @@ Status: the whole circuit is built as transistors with the controller as RTL; th
 LVS, and runs extracted in every deck of the sign-off. A real-number model is fitted on
 block runs and held to the whole circuit at every corner; the controller has its own
 bench and reset test and goes through the stock OpenROAD flow. The sign-off of the drawn
-core ends SIGNOFF PASS; the whole ends SIGNOFF OPEN, with the one stretch row that is not
-met and two rows on the kit's DRC deck listed in signoff/pending, which CI prints.
+core and the whole both end SIGNOFF PASS. signoff/pending, which CI prints, lists the
+stretch row that is not met (three attempts recorded in doc/attempts/psrr_1meg.md), two
+rows on the kit's DRC deck and one on signoff's handling of ngspice errors.
 
 ## Block diagram
 
@@ -102,9 +103,10 @@ corner: `signoff sim signoff/dowref.toml BENCH --corner tt`.
 
 ## Results
 
-Run: clean-clone CI of commit 603d26a, 2026-12-25 (`.ci/run` with an empty HOME: `make
+Run: clean-clone CI of commit eb96c27, 2026-12-25 (`.ci/run` with an empty HOME: `make
 test`, then `signoff run` on signoff/dowref.toml and signoff/dowref_core.toml at tt,
-ss_cold, ss_hot and ff_hot; 14 min 17 s on 8 cores). Both configurations end **SIGNOFF
+ss_cold, ss_hot and ff_hot; 14 min 27 s on 8 cores, three of them busy with other runs
+for the first half). Both configurations end **SIGNOFF
 PASS**: dowref.toml with 15 of 15 rows met, the stretch row printed and not met, and the
 faults C1, C2 and D1 caught; dowref_core.toml with DRC 0, LVS match, its row met and
 fault L1 caught. In every analog row the core is Magic's extraction of the drawn
@@ -116,31 +118,32 @@ part of it is). The datasheet's characteristics table is written from this run.
 |---|---|---|---|---|
 | iout_range | 6.5 to 14 uA | 8.99 to 10.94 uA | least at ss_hot, -40 C, 1.32 V | met (core extracted) |
 | line_reg | ≤ 2 % | 1.36 % worst (tt 0.32, ss_cold 0.23, ff_hot 1.22) | ss_hot | met (core extracted) |
-| mismatch_sigma | ≤ 5 % | 3.27 % | tt, 30 samples | met (core extracted) |
-| startup | ≤ 20 us | 12.20 us worst (1 us ramps: tt 4.61, ss_cold 2.49, ss_hot 11.54; 100 us ramps 0) | ff_hot, 1 us ramp | met (core extracted) |
-| iq | ≤ 90 uA | 67.55 uA | tt, 1.2 V, 27 C | met (core extracted) |
-| pd_current | ≤ 200 nA | 163.5 nA | ff_hot, 125 C | met (core extracted) |
-| test_copy | ≤ 3 % | 0.031 % worst | ss_hot, ATEST 0.7 V | met (core extracted) |
+| mismatch_sigma | ≤ 5 % | 3.26 % | tt, 30 samples | met (core extracted) |
+| startup | ≤ 20 us | 12.17 us worst (1 us ramps: tt 4.42, ss_cold 1.46, ss_hot 11.80; 100 us ramps 0) | ff_hot, 1 us ramp | met (core extracted) |
+| iq | ≤ 90 uA | 79.35 uA (the ATEST copy's 10 uA steered to VSS while the route is off, F23) | tt, 1.2 V, 27 C | met (core extracted) |
+| pd_current | ≤ 200 nA | 171.2 nA | ff_hot, 125 C | met (core extracted) |
+| test_copy | ≤ 3 % | 0.19 % worst | ff_hot, ATEST 0.7 V | met (core extracted) |
 | test_copy_mismatch | ≤ 3 % every sample | 0.39 % worst | tt, 30 samples, ATEST 0.7 V | met (core extracted) |
-| top_function | 0 mode errors | 0 | every corner | met (core extracted) |
-| loop_pm | ≥ 45 deg | 64.6 deg worst (tt 72.0, ss_cold 78.9, ff_hot 74.3) | ss_hot | met (core extracted) |
-| model_match | ≤ 3 % | 2.60 % worst (tt 1.36, ss_cold 2.39, ff_hot 0.85) | ss_hot, 20 us after the restart from power-down | met (core extracted) |
+| top_function | 0 mode errors | 0 (the load of 10 from 00 moves IOUT by 0.21 to 0.59 %) | every corner | met (core extracted) |
+| loop_pm | ≥ 45 deg | 64.8 deg worst (tt 72.6, ss_cold 79.3, ff_hot 77.2) | ss_hot | met (core extracted) |
+| model_match | ≤ 3 % | 2.68 % worst (tt 1.37, ss_cold 2.39, ff_hot 0.76) | ss_hot, 20 us after the restart from power-down | met (core extracted) |
 | tmode_bench | 0 failed checks | 0 | once | met |
 | tmode_reset | 0 unknown outputs | 0 | once | met |
 | flow_violations | 0 | 0 (routing, antenna, the platform's KLayout DRC without whole-chip density) | once | met |
 | flow_slack | ≥ 0 ns | 0.120 ns (fast hold; setup 9.64 ns at slow) | slow and fast, 5 % derate | met |
-| psrr_1meg (stretch) | ≥ 40 dB | 5.73 dB worst (tt 6.90, ss_hot 12.2, ff_hot 13.2) | ss_cold | not met (pending; doc/failures.md, F8) |
+| psrr_1meg (stretch) | ≥ 40 dB | 5.60 dB worst (tt 7.13, ss_hot 12.8, ff_hot 14.1); least from 1 kHz to 10 MHz 0.19 dB (ss_cold, 251 kHz) | ss_cold | not met (pending; three attempts in doc/attempts/psrr_1meg.md) |
 | core_iout (dowref_core.toml) | 6.5 to 14 uA | 9.06 to 10.34 uA | least at ss_cold | met (core extracted) |
 
-Faults, same run: C1 (dowref_amp's PG pull-up on FSB) caught by pd_current, 1041.9 nA;
-C2 (dowref_out's PO diode 66u) caught by model_match, 10.3 to 12.4 % at the four
+Faults, same run: C1 (dowref_amp's PG pull-up on FSB) caught by pd_current, 1083.6 nA;
+C2 (dowref_out's PO diode 66u) caught by model_match, 10.3 to 12.5 % at the four
 corners; D1 (the controller's reset synchroniser one stage short) caught by
 tmode_bench, 12 failed checks; L1 (the pair's gate bars on VB2) caught by LVS.
 
-The peak of IOUT over its final value, same run (startup and top): 1.13 at most on
-power-up (ss_cold, 1 us ramp), 1.27 after power-down and 1.35 after the forced start
+The peak of IOUT over its final value, same run (startup and top): 1.15 at most on
+power-up (ss_cold, 1 us ramp), 1.28 after power-down and 1.35 after the forced start
 (ss_cold). The model's start-up, beside the transistors' (model bench, 1 us ramp): tt
-4.30 / 4.60 us, ss_cold 2.30 / 1.39, ss_hot 11.00 / 11.55, ff_hot 11.73 / 12.20.
+4.29 / 4.42 us, ss_cold 2.30 / 1.47, ss_hot 11.00 / 11.84, ff_hot 11.72 / 12.19. With
+the route off, ATEST passes 6.4 nA at most (tcopy, ff_hot, pin at 0.4 V).
 
 Recorded, not gated (doc/corners.md, doc/mc.md, doc/dvfs.md, with their runs): every
 row met at the fifteen crossed corners of `make corners`, with the copies and cascodes
@@ -157,7 +160,7 @@ Run: the tt runs of iout and iq in the CI run above, read from their logs. IOUT 
 |---|---|---|---|---|
 | VB1 | 748 mV | 655 mV | 655 mV | 506 mV |
 | V(NT) | 374 mV | 297 mV | 297 mV | 188 mV |
-| V(D1) − V(VB2), the amplifier's systematic offset | −5.6 mV | −6.5 mV | −5.0 mV | −7.6 mV |
+| V(D1) − V(VB2), the amplifier's systematic offset | −5.7 mV | −6.6 mV | −5.1 mV | −7.7 mV |
 | VSD of M5 (AVDD − VB1) | 392 mV | 485 mV | 665 mV | 634 mV |
 | V(VB2) − V(NR): M7's VSD over M4's | 300 mV | 184 mV | 185 mV | −14 mV |
 | the amplifier's tail node | 433 mV | 384 mV | 391 mV | 317 mV |
@@ -170,10 +173,10 @@ off):
 
 | block | Iq |
 |---|---|
-| dowref_core (the mirror branches; the bias and pair currents flow in them) | 52.28 uA |
+| dowref_core (the mirror branches; the bias and pair currents flow in them) | 52.27 uA |
 | dowref_bias (draws nothing from AVDD itself) | 0 uA |
 | dowref_amp (its tail and tail bias) | 1.52 uA |
 | dowref_start | 0.41 uA |
-| dowref_out (half unit, PO branch, cascode bias) | 13.34 uA |
-| dowref_ctl | 3.3 nA |
-| total (row iq, limit 90 uA) | 67.55 uA |
+| dowref_out (half unit, PO branch, the two cascode bias chains, the ATEST copy steered to VSS) | 25.15 uA |
+| dowref_ctl | 3.8 nA |
+| total (row iq, limit 90 uA) | 79.35 uA |
