@@ -9,7 +9,7 @@ clean-clone run of ``.ci/run`` of commit 603d26a (``signoff run`` on signoff/dow
 at tt, ss_cold, ss_hot and ff_hot with dowref_core extracted, and on
 signoff/dowref_core.toml); "new CI run" in rows X is the clean-clone run that the README
 quotes now, commit eb96c27, 14 min 27 s, both configurations SIGNOFF PASS. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
-doc/mc.md with their runs. Failure notes F1 to F23 are in doc/failures.md. Status:
+doc/mc.md with their runs. Failure notes F1 to F24 are in doc/failures.md. Status:
 closed (the named run shows it), partly, open (listed in signoff/pending), recorded (a
 design target, not a row, with its figures).
 
@@ -203,12 +203,18 @@ design target, not a row, with its figures).
      - Little room for the start outside the row's two ramps
      - ``make corners``: startup at ramps of 1 to 100 us and dips to 0.3, 0.5 and 0.6 V
        at the locked corners (doc/corners.md)
-     - open (design target 12 us, not a row): @X10@
+     - open (design target 12 us, not a row): ramps of 1 to 100 us: 17.7 us at worst (ss_hot, 10 us ramp), over 12 us at
+       ss_hot and ff_hot for 1 to 10 us ramps; dips: 20.2 us at worst (ss_hot, 0.6 V),
+       19.6 us at ff_hot (0.5 V); every run printed a figure (make corners at a626f4c).
+       Before the ATEST changes (hand runs of the same sweep on 7bb27d1) the worst dip
+       took 19.2 us
    * - X11
      - The loop deck lost a mismatch sample on the extracted core
      - ``make mc``'s loop run at ss_hot, 50 samples
      - closed (F20): 50 of 50 with a figure, 62.68 deg worst (signoff sim loop
-       --samples 50 at ss_hot, the deck of commit 7bb27d1)
+       --samples 50 at ss_hot, the command that ``make mc`` runs, with the deck of commit
+       7bb27d1 and its design); doc/mc.md was last written at b7232af
+       and ``make mc`` was not rerun since
 
 Checked and not adopted in the review of the plan: mismatch at every corner. The
 specification names typical; ``make mc`` records the samples at every locked corner

@@ -48,7 +48,7 @@ rows on the kit's DRC deck and one on signoff's handling of ngspice errors.
 | analog/dowref_bias.spice | M8 (replica of M2), the tail mirror M9:M10, the power-down and forced-start switches, the emitter switch VE |
 | analog/dowref_amp.spice | the five-transistor error amplifier that holds V(D1) = V(VB2), and its tail bias |
 | analog/dowref_start.spice | the start-up: sense copy, long NMOS sink, NOR, kick |
-| analog/dowref_out.spice | the re-mirror onto PO, the cascoded IOUT and ATEST copies and their cascode bias |
+| analog/dowref_out.spice | the re-mirror onto PO, the cascoded IOUT and ATEST copies, their cascode bias chains, ATEST's switch and the steering of its copy to VSS while the route is off |
 | analog/dowref_ctl.spice | level shifters and the DVDD sense |
 | analog/dowref.spice, analog/dowref_wires.spice | the analog top that wires the six cells; the estimated wiring outside the drawn core |
 | layout/dowref_core.py | the drawn core (klayout.db, the kit's npn13G2 cell and PCells) |
@@ -146,11 +146,14 @@ power-up (ss_cold, 1 us ramp), 1.28 after power-down and 1.35 after the forced s
 the route off, ATEST passes 6.4 nA at most (tcopy, ff_hot, pin at 0.4 V).
 
 Recorded, not gated (doc/corners.md, doc/mc.md, doc/dvfs.md, with their runs): every
-row met at the fifteen crossed corners of `make corners`, with the copies and cascodes
-at least 53 mV over VDSsat and loop_pm 58.7 deg at worst (ff, -40 C, 1.32 V); Iout
+row met at the fifteen crossed corners of `make corners` (commit a626f4c, the design of
+the CI run), with the copies and cascodes at least 51.9 mV over VDSsat and loop_pm
+59.4 deg at worst (ff, -40 C, 1.32 V); the start-up outside the row's two ramps at the
+locked corners, against the 12 us design target: ramps of 3 to 10 us take up to 17.7 us
+(ss_hot, 10 us ramp) and a dip of AVDD to 0.6 V for 20 us 20.2 us (ss_hot); Iout
 sigma/mean 3.69 % at tt over 100 samples (95 %: 3.24 to 4.28 %) and 3.96 % at ss_cold
-(to 4.60 %); 5 ms of DVFS steps on the model in 5 s against 13 s for 100 us of
-transistors. Those records were made before the mode pins came from the kit's buffers.
+(to 4.60 %), a record of `make mc` at b7232af, before the ATEST path changed; 5 ms of
+DVFS steps on the model in 5 s against 13 s for 100 us of transistors.
 
 ## Measured margins at tt (core extracted)
 

@@ -22,7 +22,7 @@ Current and Voltage References without Resistors", sections II to IV, after Buck
 | DVDD | supply | digital | 0, or 1.08 to 1.32 V; the controller and the level shifters' inputs; above or below AVDD, absent or late |
 | VSS | ground | both | common ground |
 | IOUT | output | analog | sourced bias current, 10 uA nominal, compliance 0.4 to 0.7 V |
-| ATEST | output | analog | copy of IOUT in the route and forced-start modes, leakage only otherwise; 0.4 to 0.7 V |
+| ATEST | output | analog | copy of IOUT in the route and forced-start modes, switched off otherwise (nA, see the characteristics); 0.4 to 0.7 V |
 | TCK | input | DVDD | tester clock, period 20 ns or longer |
 | TDI | input | DVDD | tester data, sampled on the rising TCK |
 | RST_N | input | DVDD | controller reset, active low, from the die's power-on reset |
@@ -118,7 +118,9 @@ While DVDD is absent or low, the analog block stays in normal mode whatever the
 controller holds (DVDD sense trips, schematic: rising 0.71 to 0.93 V, falling 0.36 to
 0.64 V; blk_ctl at tt, ss -40 C and ff 125 C in doc/corners.md). Mode 11 holds the loop dead for as long as it
 stands; the next load (10) releases it, and IOUT and ATEST return within 20 us, which
-the tester reads on ATEST.
+the tester reads on ATEST. Outside mode 10 the ATEST copy keeps running and its current
+goes to VSS (it is part of the quiescent current), so that loading 10 with IOUT
+delivered moves IOUT by under 1 % (characteristics).
 
 The controller (rtl/dowref_tmode.sv, 27 flip-flops) goes through the stock
 OpenROAD flow on sg13g2_stdcell (flow/run.sh) on a 141 x 145 um die with TCK at 20 ns,

@@ -78,7 +78,9 @@ left; PG is held to AVDD only by the mirror gates' capacitance, and C_PG (PG to 
 it with D1, which rises with AVDD through M3. 40 dB needs PG to follow AVDD to about
 25 uV. Not fixed in this cut: a capacitor from PG to AVDD is the usual cure, but that
 was the compensation that rang in F2, so it needs the loop redone with the extra pole;
-the row is a stretch row, printed and listed in signoff/pending.
+the row is a stretch row, printed and listed in signoff/pending. Later: three attempts
+on the output block (filters on the copies' gates, smaller cascodes) reached 26.5 to
+28.4 dB at their worst corner and were not kept (doc/attempts/psrr_1meg.md).
 
 ## F9 Start-up at ff_hot with a 1 us ramp was the slowest: 17.3 us against 20 us
 startup at ff_hot, 1.32 V, 1 us ramp settled in 17.33 us (clean-clone CI of commit
@@ -255,3 +257,13 @@ the load: 0.55, 0.59, 0.21 and 0.53 % at tt, ss_cold, ss_hot and ff_hot (signoff
 top, four corners; top counts more than 1 % as a mode error). Cost: the ATEST copy draws
 its 10 uA in every mode but power-down, and the chain 1.25 uA (iq in the CI run);
 pd_current 171.2 nA at ff_hot against 157.4 (signoff sim pd).
+
+## F24 A dip of AVDD to 0.6 V took 20.2 us to recover at ss_hot
+The dip sweep of `make corners` (AVDD from the running state to 0.6 V for 20 us, 1 us
+edges) gave 20.2 us at ss_hot on the design of the CI run (commit a626f4c), against 19.2
+us on 7bb27d1 before the ATEST path changed (F21, F23), and 18.9 us at ff_hot. It is no
+row (startup ramps from 0 V), and X10's design target is 12 us for any dip. Likely
+cause, not measured apart: the second cascode bias chain of F23 adds a 20u/8u gate to
+PG, which the start-up's kick slews. Not fixed: a lighter chain (a quarter of the
+current) missed VB and cost the ATEST copy its margin (F23); recorded in doc/corners.md
+and open in the review table (X10).

@@ -107,6 +107,8 @@ the smaller cascode's lower output resistance would explain; not measured apart.
 | test_copy_mismatch (3 %) | 0.39 | 0.40 | 0.72 | 0.65 |
 | top_function (0), IOUT at the load of route (X6, 1 %) | 0; 0.21 to 0.59 % | **1**; 0.55 to 1.18 % | **1**; 0.79 to 1.68 % | **1**; 0.67 to 1.56 % |
 | loop_pm (45 deg) | 64.8 | 64.8 | 64.8 | 64.8 |
+| recovery from a dip to 0.3 / 0.6 V for 20 us, ss_hot (dip; X10, edge case) | 12.18 / **20.20** | 15.89 / **24.00** | 14.31 / **22.35** | 17.95 / **26.12** |
+| the same at ff_hot | 14.35 / 18.85 | 15.94 / **20.58** | 15.38 / 20.01 | 16.77 / **21.41** |
 | model_match (3 %) | 2.68 (ss_hot) | **5.35** | **3.99** | **7.52** |
 | copy / cascode over VDSsat, worst (mV) | 53.5 (ss_cold) / 58.2 (ss_hot) | 39.5 / 50.4 | 50.6 / 50.5 | 39.5 / 50.4 |
 | added area | | ~1900 um² | ~1500 um² | ~1900 um² and 3600 um² MIM |
@@ -122,6 +124,12 @@ Bold: a row missed or a limit approached. None of the three is kept:
   ss_hot (8.2 us): 3.9, 2.2 and 6.1 us; X4's warning, measured. The restart after power-
   down at ss_hot reaches 19.5 us in attempt 3, inside the 20 us that the edge case asks
   of a filter left in its power-down state.
+- After a brown-out (AVDD to 0.6 V for 20 us), the attempts take 22.4 to 26.1 us at
+  ss_hot, 2 to 6 us more than the design and over the 20 us that the edge case asks of a
+  filter left in its state by a brown-out. The design itself takes 20.2 us
+  there (make corners at a626f4c; dip, the design's column), already over X10's 12 us.
+  Run for the attempts: `signoff sim benches/crossed.toml dip --corner ss_hot,ff_hot --at
+  vdip=0.3,0.6 -D analog=COPY`.
 - In attempts 1 and 3 the IOUT copy keeps 39.5 mV over VDSsat at ss_cold against 53.5,
   while the ATEST copy, whose gate chain has no filter, keeps 51 mV, and attempt 2
   (XMSP at 1u, 1.1 pF on VCP) keeps 50.6: the MOS capacitor on VCP leaking through XMSP
