@@ -110,7 +110,8 @@ corner: `signoff sim signoff/dowref.toml BENCH --corner tt`.
 Run: clean-clone CI of commit eb96c27, 2026-12-25 (`.ci/run` with an empty HOME: `make
 test`, then `signoff run` on signoff/dowref.toml and signoff/dowref_core.toml at tt,
 ss_cold, ss_hot and ff_hot; 14 min 27 s on 8 cores, three of them busy with other runs
-for the first half). Both configurations end **SIGNOFF
+for the first half). Rerun on a clean clone of e9bbd99, whose changes since are documents
+only: 8 min 38 s on the idle machine, the same verdicts and the same worst figures. Both configurations end **SIGNOFF
 PASS**: dowref.toml with 15 of 15 rows met, the stretch row printed and not met, and the
 faults C1, C2 and D1 caught; dowref_core.toml with DRC 0, LVS match, its row met and
 fault L1 caught. In every analog row the core is Magic's extraction of the drawn
