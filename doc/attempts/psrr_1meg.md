@@ -38,9 +38,9 @@ changed since, IOUT's has not):
 | the cascode's drain capacitance to AVDD (its bulk), straight into IOUT | with ideal gate filters 23.8 dB at 160u/0.5u | at most about 3 fF (20 nS at 1 MHz, a quarter) |
 | the re-mirror's nd (XMH from PG into XND), the same path as the gate's | nd at -24 dB to VSS | enters only through PO |
 
-Measured floor of the third path (hand AC runs at ss_cold, the same circuit with ideal
-capacitors of 1 nF on the filtered gate nodes, so that PO's filtered copy and VCP sit
-under -90 dB): cascode 160u/0.5u 23.8 dB, 40u/0.5u 37.8 dB, 24u/0.35u 43.7 dB (the
+Measured floor of the third path (hand AC runs at ss_cold, the same way, on the design
+of commit 0b72de2 with attempt 2's filter nodes and ideal capacitors of 1 nF on them, so
+that PO's filtered copy and VCP sit under -90 dB): cascode 160u/0.5u 23.8 dB, 40u/0.5u 37.8 dB, 24u/0.35u 43.7 dB (the
 cascode bias diode XMBR at W 1.8u to keep the copies' margin). A PMOS cascode's drain
 junction faces its n-well, which sits at AVDD; only the smallest cascode that keeps the
 copies and cascodes 50 mV over VDSsat leaves room under 40 dB, and then 3.7 dB of it for
@@ -86,8 +86,8 @@ from a filtered copy of nd (ndf); VCP gets a MOS capacitor to AVDD behind XMSP.
 
 How far each gate node follows AVDD at 1 MHz, at ss_cold (dB, psrr's figures): PO -34.2
 in the design, -41.9, -39.8 and -41.8 in the attempts (the copies' filtered gate pof is
-not printed by the deck; hand runs at tt of the first cuts put it 14 to 18 dB under PO); VCP -12.0, -47.3,
--33.9, -47.3. All three raise the worst corner by more than 20 dB. At 1 kHz they lose 2
+not printed by the deck; hand runs at tt of the first cuts put it 14 to 18 dB under
+PO); VCP -12.0, -47.3, -33.9, -47.3. All three raise the worst corner by more than 20 dB. At 1 kHz they lose 2
 to 5 dB at tt and 1 to 3 dB at ss_cold (rej_1k_db 35.4 and 19.0 in the design), which
 the smaller cascode's lower output resistance would explain; not measured apart.
 
@@ -119,7 +119,8 @@ Bold: a row missed or a limit approached. None of the three is kept:
   and the transistors' restart after power-down at ss_hot is 2.1 to 5.5 us slower (X3);
   attempt 2 comes closest at 3.99 %.
 - top_function fails in all three: with the smaller cascodes and the filtered gates,
-  the load of route from 00 moves IOUT by more than 1 % at tt and ss_cold (X6).
+  the load of route from 00 moves IOUT by more than 1 % at tt and ss_cold, and at ff_hot
+  too in attempts 2 and 3 (X6); not analysed further.
 - The start-up keeps its limit but loses a quarter to three quarters of its margin at
   ss_hot (8.2 us): 3.9, 2.2 and 6.1 us; X4's warning, measured. The restart after power-
   down at ss_hot reaches 19.5 us in attempt 3, inside the 20 us that the edge case asks
