@@ -1,11 +1,4 @@
-"""Fails on any ngspice error line in the run logs under a folder, and when it finds no log.
-
-signoff says that any ngspice error voids a run, but a run of top whose .control section
-stopped on "Error: RHS ... invalid" was judged all the same (signoff/pending,
-signoff_ngspice_errors); this stands in until it is mended.
-    python3 tests/check_run_logs.py build/signoff
-    python3 tests/check_run_logs.py --self-test
-"""
+"""usage: python3 tests/check_run_logs.py build/signoff | --self-test"""
 
 import re
 import sys

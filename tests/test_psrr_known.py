@@ -1,11 +1,3 @@
-"""benches/psrr.sp read on stand-ins of known rejection (tests/cases/psrr_*.sp).
-
-The deck runs as signoff runs it, with its models, buffers and dowref replaced by the
-stand-in's cells: a 10 uA source with a known supply term, and gate nodes that follow
-AVDD by known amounts. Each figure must read within 0.5 dB of the known value.
-Plain python3 and ngspice: python3 tests/test_psrr_known.py
-"""
-
 import math
 import re
 import subprocess
@@ -41,6 +33,7 @@ AT = {"rej_1k_db": 1e3, "rej_10k_db": 1e4, "rej_100k_db": 1e5, "rej_1meg_ac_db":
       "rej_1meg_tran_db": 1e6, "rej_1meg_db": 1e6, "rej_10meg_db": 1e7}
 
 
+# the deck as signoff runs it, with models, buffers and dowref from the stand-in
 def deck_on(stand_in):
     """The bench with what signoff supplies: parameters and temperature in, models out, cells from the stand-in."""
     lines = [f"* psrr on {stand_in}", f".param vdd={VDD}", f".param dvdd={VDD}", ".temp 27",
