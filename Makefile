@@ -31,13 +31,10 @@ typ: build
 	@for b in $(TYP_BENCHES) pd; do tail -n +3 build/signoff/dowref.sim.$$b/spec/table.md; done
 
 test: build rules-test psrr-known
-	@python3 tests/check_run_logs.py --self-test
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || rc=1; \
-	done; \
-	echo "== ngspice errors in the runs' logs (signoff/pending, signoff_ngspice_errors)"; \
-	python3 tests/check_run_logs.py build/signoff || rc=1; exit $$rc
+	done; exit $$rc
 
 # the psrr deck's measurement read on stand-ins of known rejection
 psrr-known:

@@ -20,8 +20,8 @@ LVS, and runs extracted in every deck of the sign-off. A real-number model is fi
 block runs and held to the whole circuit at every corner; the controller has its own
 bench and reset test and goes through the stock OpenROAD flow. The sign-off of the drawn
 core and the whole both end SIGNOFF PASS. signoff/pending, which CI prints, lists the
-stretch row that is not met (three attempts recorded in doc/attempts/psrr_1meg.md), two
-rows on the kit's DRC deck and one on signoff's handling of ngspice errors.
+stretch row that is not met (three attempts recorded in doc/attempts/psrr_1meg.md) and two
+rows on the kit's DRC deck.
 
 ## Block diagram
 
@@ -66,7 +66,6 @@ rows on the kit's DRC deck and one on signoff's handling of ngspice errors.
 | signoff/pending | what is not met or not built yet, with its best figure and reason |
 | tests/faults/ | planted faults (patches), each starting with "deliberate test bug" |
 | tests/test_psrr_known.py, tests/cases/psrr_*.sp | the psrr deck read on stand-ins of known rejection (40 dB, 60 dB under drift, a one-pole high pass, an unsettled run) |
-| tests/check_run_logs.py, tests/cases/run_logs/ | fails make test on any ngspice error line in the runs' logs, which signoff let pass once (signoff/pending) |
 | doc/design_review.rst | the review table: every finding with the test or run that shows it |
 | doc/failures.md, doc/attempts/ | each design failure met, with cause and fix; attempts on missed rows |
 | doc/corners.md, doc/mc.md, doc/dvfs.md | the recorded crossed corners, mismatch runs and DVFS sequences (generated) |
@@ -89,8 +88,7 @@ rows on the kit's DRC deck and one on signoff's handling of ngspice errors.
 make typ      # the rows' benches at tt (pd at ff_hot), then a table
 make test     # the tests: build (the controller, the drawn core and its rule check),
               # the rule script's tests, psrr read on stand-ins of known rejection, then
-              # `signoff run` whole on each configuration and a scan of the runs' logs
-              # for ngspice errors (tests/check_run_logs.py)
+              # `signoff run` whole on each configuration
 make layout   # build/gds/dowref_core.gds, doc/dowref_core_layout.png, the rule check
 make lvs      # signoff's LVS of the drawn core;  make pex: its extraction
 make corners  # the crossed corners, recorded in doc/corners.md (not gated)

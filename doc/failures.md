@@ -229,10 +229,13 @@ against 163.5 nA before.
 top added each wrong response to a vector named ne, which ngspice reads as the operator
 "not equal": `let ne = ne + 1` stopped with "Error: RHS "ne + 1" invalid" and
 mode_errors stayed 0. It showed once a check failed (the load of 10 from 00, F23), and
-signoff judged that run all the same (signoff/pending, signoff_ngspice_errors). Fix: the
-count is nerr, and tests/check_run_logs.py fails `make test` on any ngspice error line
-in the runs' logs. With the count working, every earlier check of top passed at the four
-corners (signoff sim top on the design of F23's second step), the new one aside.
+the run was read as judged at the time. Fix: the count is nerr. A later probe with
+signoff 1.6c on a copy of commit e795344, with the count made to fire, found that
+signoff voids such a run: iq gave "1 of 1 runs gave no value" and top "4 of 4 runs gave
+no value" (SIGNOFF FAIL), in `signoff run` and `signoff sim` alike; so the project's own
+scan of the runs' logs, which stood in for that, is gone with its pending row. With the
+count working, every earlier check of top passed at the four corners (signoff sim top on
+the design of F23's second step), the new one aside.
 
 ## F23 Loading route from 00 moved IOUT by 20 to 78 %
 top's load of 10 from 00 with IOUT delivered, at tt: IOUT fell to 2.7 uA for 0.1 us and
