@@ -2,7 +2,7 @@
 * cascode under 0.44 V, so a half unit is mirrored once more onto PO, a diode at the copies' density;
 * the copies on PO and their cascodes then each sit 50 mV or more over VDSsat with the
 * pin at 0.7 V, 1.14 V, 125 C (doc/failures.md).
-.subckt dowref_out VDD VSS PG IOUT ATEST TEN TENB PD PDB
+.subckt dowref_out VDD VSS PG IOUT ATEST TEN TENB PD PDB FS FSB KS
 * half a unit, I/2; its VSD follows AVDD as the core's do
 XMH   nd    PG   VDD VDD sg13_lv_pmos w=10u l=8u
 * NMOS 1:1, L 48u: XNC's VDS follows AVDD through PO while XND's does not, so its

@@ -2,7 +2,7 @@
 * S low, KS = NOR(S, PD, FS) high, the kick pulls PG down; MS beats the sink near a
 * third of the final current and the kick lets go. PD or FS block the kick, turn the sink
 * off and ground VB1, so every restart begins from the same dead state.
-.subckt dowref_start VDD VSS PG VB1 PD PDB FS FSB
+.subckt dowref_start VDD VSS PG VB1 PD PDB FS FSB KS
 * sense copy: an eighth of a mirror unit, over twice the sink at the least Iout
 XMS  s   PG  VDD VDD sg13_lv_pmos w=2.5u l=8u
 * C_S, MIM 13x13 um (about 0.25 pF): filters S; 1 pF held the kick on until the loop

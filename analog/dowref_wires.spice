@@ -17,6 +17,7 @@ Cw_fs    fs   VSS 35f
 Cw_fsb   fsb  VSS 35f
 Cw_ten   ten  VSS 25f
 Cw_tenb  tenb VSS 25f
+Cw_ks    ks   VSS 20f
 * inside the blocks not drawn yet: every net, local wires of a few um
 Cw_na    xamp.na   VSS 3f
 Cw_cs    xamp.cs   VSS 3f
@@ -24,7 +25,6 @@ Cw_tb    xamp.tb   VSS 3f
 Cw_nb    xbias.nb  VSS 15f
 Cw_n9    xbias.n9  VSS 8f
 Cw_s     xstart.s  VSS 3f
-Cw_ks    xstart.ks VSS 3f
 Cw_nd    xout.nd   VSS 5f
 Cw_po    xout.po   VSS 15f
 Cw_xo    xout.xo   VSS 8f

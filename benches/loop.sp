@@ -24,8 +24,8 @@ Xctl   avdd dvdd 0 pd_d tsel_d fs_d pd pdb ten tenb fs fsb dowref_ctl
 Xcore  avdd 0 pg d1 vb1 vb2 nt nr ve dowref_core
 Xbias  avdd 0 vb2 nt nr ve pd pdb fs fsb dowref_bias
 Xamp   avdd 0 d1 vb2 pgx pdb fsb dowref_amp
-Xstart avdd 0 pg vb1 pd pdb fs fsb dowref_start
-Xout   avdd 0 pg iout atest ten tenb pd pdb dowref_out
+Xstart avdd 0 pg vb1 pd pdb fs fsb ks dowref_start
+Xout   avdd 0 pg iout atest ten tenb pd pdb fs fsb ks dowref_out
 * the wiring estimate of the analog top, on the same instance and net names
 Vgnd   VSS 0 0
 .include analog/dowref_wires.spice

@@ -58,7 +58,7 @@ def fit_subckt():
         "Xcore  AVDD VSS pg d1 vb1 vb2 nt nr ve dowref_core",
         "Xbias  AVDD VSS vb2 nt nr ve pd pdb fs fsb dowref_bias",
         "Xamp   AVDD VSS d1 vb2 pg pdb fsb dowref_amp",
-        "Xstart AVDD VSS pg vb1 pd pdb fs fsb dowref_start",
+        "Xstart AVDD VSS pg vb1 pd pdb fs fsb ks dowref_start",
         *wires,
         ".ends fit_blocks"])
 
