@@ -1,24 +1,98 @@
-* IOUT and ATEST. The core's unit (W/L 2.5) sits near 0.3 V of VDSsat hot, too much to
-* cascode under 0.44 V, so a half unit is mirrored once more onto PO, a diode at the copies' density;
-* the copies on PO and their cascodes then each sit 50 mV or more over VDSsat with the
-* pin at 0.7 V, 1.14 V, 125 C (doc/failures.md).
+* IOUT and ATEST. A half unit from PG is mirrored once more onto PO, a diode at the copies'
+* density; the copies take their gate PF from PO through two low-pass sections, so
+* that PG's ripple, which the loop cannot follow at 1 MHz, does not reach them. A timer from
+* a copy of the bias current holds a bypass across the sections through every start and
+* restart, with PF driven by a second diode, and opens it once the loop has settled.
 .subckt dowref_out VDD VSS PG IOUT ATEST TEN TENB PD PDB FS FSB KS
 * half a unit, I/2; its VSD follows AVDD as the core's do
 XMH   nd    PG   VDD VDD sg13_lv_pmos w=10u l=8u
-* NMOS 1:1, L 48u: XNC's VDS follows AVDD through PO while XND's does not, so its
-* output conductance reaches line_reg
-XND   nd    nd   VSS VSS sg13_lv_nmos w=8u l=48u
-XNC   pk    nd   VSS VSS sg13_lv_nmos w=8u l=48u
+* NMOS 1:1 at W/L 1/4: VDSsat near 0.25 V, under the 0.33 V that the thick-oxide PO
+* leaves at ss, -40 C, 1.14 V. L 96u for XNC's output conductance, whose VDS follows
+* AVDD through PO: line_reg read 1.9 % at ss, -40 C with L 24u, 1.57 % at ss, 125 C
+* with L 48u
+XND   nd    nd   VSS VSS sg13_lv_nmos w=24u l=96u ng=2
+XNC   pk    nd   VSS VSS sg13_lv_nmos w=24u l=96u ng=2
 * PO's path to VSS cut in PD: the long NMOS leaks over 100 nA off at ff, 125 C
 XNPS  po    PDB  pk  VSS sg13_lv_nmos w=2u l=0.13u
-* PO diode at I/2: half of a copy
-XPO   po    po   VDD VDD sg13_lv_pmos w=60u l=4u ng=6
-* copies W/L 30 in 10 um fingers (the kit's PMOS model bends above about 15 um a finger)
-XMCO  XO    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
-XMCT  XT    po   VDD VDD sg13_lv_pmos w=120u l=4u ng=12
-* cascodes: W/L 320, weak inversion, VDSsat near its 0.14 V floor at 125 C
-XMKO  IOUT  VCP  XO  VDD sg13_lv_pmos w=160u l=0.5u ng=16
-XMKT  KT    VBG  XT  VDD sg13_lv_pmos w=160u l=0.5u ng=16
+* PO diode at I/2, half of a copy. Thick oxide: no gate current through the filter's
+* sections (a thin copy draws 1 nA at ff, 125 C)
+XPO   po    po   VDD VDD sg13_hv_pmos w=120u l=2u ng=12
+* copies W/L 120, 480 um2 each for the test copy's matching (thick oxide mismatches twice
+* as much as thin)
+XMCO  XO    PF   VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+XMCT  XT    PF   VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+
+* the two sections: an NMOS with its gate on AVDD (VGS = AVDD - PO) beside a PMOS in its
+* AVDD well with its gate on VSS (VSG = PO). PO sits low at ss, -40 C, where the NMOS
+* conducts, and high when hot, where the PMOS does: NMOS alone gave a time constant of
+* 9.4 us at ff, 125 C. Their junctions to VSS are under 1 fF against PF's 15 fF of wiring
+XR1   po    VDD  p1  VSS sg13_lv_nmos w=0.15u l=2u
+XR1P  po    VSS  p1  VDD sg13_lv_pmos w=0.15u l=2u
+XR2   p1    VDD  PF  VSS sg13_lv_nmos w=0.15u l=0.5u
+XR2P  p1    VSS  PF  VDD sg13_lv_pmos w=0.15u l=0.5u
+* every capacitor on p1 and PF is AVDD-referred: thick-oxide PMOS in inversion, MIM with
+* its bottom plate on AVDD. Above the poles PF's ripple is C(PF to VSS) over C(PF):
+* 90x90 um of MIM (12 pF) for -54 dB at ss, -40 C; 60x60 um left -51 dB
+XC1   VDD   p1   VDD VDD sg13_hv_pmos w=10u l=10u ng=2
+XC2a  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
+XC2b  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
+XM2   PF    VDD  cap_cmim w=90u l=90u
+
+* bypass across both sections while byd is high: transmission gates, since PO sits 0.3 to
+* 0.9 V above VSS, where neither device alone conducts at every corner; half-size
+* dummies on PF's side
+XB1N  po    byd  p1  VSS sg13_lv_nmos w=1u l=0.13u
+XB1P  po    byg  p1  VDD sg13_lv_pmos w=1u l=0.13u
+XB2N  p1    byd  PF  VSS sg13_lv_nmos w=1u l=0.13u
+XB2P  p1    byg  PF  VDD sg13_lv_pmos w=1u l=0.13u
+XD2N  PF    byg  PF  VSS sg13_lv_nmos w=0.5u l=0.13u
+XD2P  PF    byd  PF  VDD sg13_lv_pmos w=0.5u l=0.13u
+* pre-charge while bya is high: a copy of XPO and a sink at XND's W/L double PO's
+* current, so that PO and the sections slew from AVDD twice as fast. On PO, whose diode
+* takes an off switch's leakage with microvolts: the same leakage into PF sets a drop
+* across the sections (4.5 mV at ff, 125 C). Cut at both gates through small switches:
+* cutting the drains moved the large devices' channel charge onto nd and PO (IOUT -15 %)
+XPP   ppd   ppg  VDD VDD sg13_hv_pmos w=120u l=2u ng=12
+XS1N  ppg   bya  po  VSS sg13_lv_nmos w=0.5u l=0.13u
+XS1P  ppg   byab po  VDD sg13_lv_pmos w=0.5u l=0.13u
+XPGU  ppg   bya  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* carries 5 uA: its drop only moves XPP's drain
+XB3N  ppd   bya  po  VSS sg13_lv_nmos w=1u l=0.13u
+XB3P  ppd   byab po  VDD sg13_lv_pmos w=1u l=0.13u
+* a quarter of XND's area: on nd while the pre-charge runs, and nd's load set the ss, 125 C
+* start (13.0 us with XND's size); it sinks about 5 % short at ss, -40 C until the cut
+XNP   pp    nng  VSS VSS sg13_lv_nmos w=12u l=48u ng=1
+XS2   nng   bya  nd  VSS sg13_lv_nmos w=0.5u l=0.13u
+XNGD  nng   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* cut in PD; 1u, since 2u leaked 12 nA at ff, 125 C
+XNPD  ppd   PDB  pp  VSS sg13_lv_nmos w=1u l=0.13u
+
+* timer: I/80 from PG into C_T, reset in PD, in FS and while the start-up kicks
+XTI   tm    PG   VDD VDD sg13_lv_pmos w=0.5u l=16u
+XCT   tm    VSS  cap_cmim w=45u l=45u
+XTRP  tm    PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XTRF  tm    FS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XTRK  tm    KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* low trip (strong NMOS), then two inverters for a sharp edge: tm rises at 40 mV/us.
+* The four after the trips are thick oxide: thin ones leaked about 40 nA in PD at ff,
+* 125 C, and more at L 0.5u
+XIAP  ya    tm   VDD VDD sg13_lv_pmos w=0.15u l=2u
+XIAN  ya    tm   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIBP  byab  ya   VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XIBN  byab  ya   VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XIEP  bya   byab VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XIEN  bya   byab VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+* high trip (strong PMOS): byd falls later and opens the bypass
+XICP  yd    tm   VDD VDD sg13_lv_pmos w=1u l=0.13u
+XICN  yd    tm   VSS VSS sg13_lv_nmos w=0.15u l=2u
+XIDP  byg   yd   VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XIDN  byg   yd   VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XIFP  byd   byg  VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XIFN  byd   byg  VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+
+* cascodes: W/L 69 at L 0.35u, for the drain's capacitance to AVDD (its n-well)
+XMKO  IOUT  VCP  XO  VDD sg13_lv_pmos w=24u l=0.35u ng=3
+XMKT  KT    VBG  XT  VDD sg13_lv_pmos w=24u l=0.35u ng=3
 * ATEST's switch, on at VSG = V(ATEST): 60u keeps its VSD near 1.5 mV at 0.7 V, 1.14 V,
 * 125 C; its drain on ATEST is the inner fingers, the pin's only junction
 XMSW  ATEST TENB KT  VDD sg13_lv_pmos w=60u l=0.13u ng=6
@@ -30,31 +104,39 @@ XMNB  NG    NG   VSS VSS sg13_lv_nmos w=2u l=8u
 XMNS  VB    NG   VSS VSS sg13_lv_nmos w=2u l=8u
 * a unit at an eighth of its saturated current: VSD a fraction of the unit's VDSsat
 XMBT  YB    PG   VDD VDD sg13_lv_pmos w=20u l=8u ng=2
-* diode in strong inversion: W sets the split of 0.44 V between copy and cascode
-* (+0.3u is about -4 mV on the copy); 50 mV or more on each at the crossed corners
-XMBR  VB    VB   YB  VDD sg13_lv_pmos w=3.35u l=4u
+* diode in strong inversion: W sets the split between copy and cascode
+XMBR  VB    VB   YB  VDD sg13_lv_pmos w=1.8u l=4u
 
-* power-down: PO, VB cut off and the cascode gates lifted to VDD (VBG below)
+* PD and FS: PO lifted to VDD, PF with it through the bypass (closed while the timer is
+* reset), VB cut off and the cascode gates lifted to VDD (VBG below)
 XPOU  po    PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-XMSP  VCP   PD   VB  VDD sg13_lv_pmos w=0.5u l=1u
+XPOF  po    FSB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XMSP  vq    PD   VB  VDD sg13_lv_pmos w=0.5u l=1u
 XMPU  VCP   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* VCP low-passed to AVDD: PG's ripple through the chain moved VCP, and the copies' VSD
+* with it (-7 dB of AVDD's ripple at ss_cold); bypassed with PF's sections
+XRV   vq    VDD  VCP VSS sg13_lv_nmos w=0.15u l=8u
+XCV   VCP   VDD  cap_cmim w=40u l=40u
+XB4N  vq    byd  VCP VSS sg13_lv_nmos w=0.5u l=0.13u
+XB4P  vq    byg  VCP VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * ATEST's cascode gate VBG from a chain of its own, a copy of VB's: on VCP, KT's swing
-* at each load of route kicked IOUT's cascode gate by 60 mV. At a quarter of the current
-* in narrow devices it missed VB by tens of mV and left the ATEST copy 28 mV over VDSsat
+* at each load of route kicked IOUT's cascode gate by 60 mV
 XMNT  VBT   NG   VSS VSS sg13_lv_nmos w=2u l=8u
 XMBU  YT    PG   VDD VDD sg13_lv_pmos w=20u l=8u ng=2
-XMBS  VBT   VBT  YT  VDD sg13_lv_pmos w=3.35u l=4u
+XMBS  VBT   VBT  YT  VDD sg13_lv_pmos w=1.8u l=4u
 * as XMSP and XMPU: VBT left to float low in PD, since the long XMNT leaks with VBT high
-XMSQ  VBG   PD   VBT VDD sg13_lv_pmos w=0.5u l=1u
+XMSQ  vr    PD   VBT VDD sg13_lv_pmos w=0.5u l=1u
 XMPT  VBG   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XRT   vr    VDD  VBG VSS sg13_lv_nmos w=0.15u l=8u
+XCVT  VBG   VDD  cap_cmim w=40u l=40u
+XB5N  vr    byd  VBG VSS sg13_lv_nmos w=0.5u l=0.13u
+XB5P  vr    byg  VBG VDD sg13_lv_pmos w=0.5u l=0.13u
 * route off: the ATEST copy's current steered to VSS, so that copy and cascode never
-* switch; switched, their charge reached PO and IOUT moved 20 % at each load of route
-* (doc/failures.md). XMSW then sits at VSG near -0.5 V
+* switch (doc/failures.md). XMSW then sits at VSG near -0.5 V
 XMDN  KT    TENB kd  VSS sg13_lv_nmos w=1u l=0.5u
 * into a diode near the pin's level (VGS 0.5 V at I): KT moves by tens of mV at a load
 XMDD  kd    kd   ke  VSS sg13_lv_nmos w=3u l=1u
-* open in PD, where the cascodes are off; L 1u: at 0.5u it leaked 9 nA more at ff, 125 C,
-* at W/L 1/4 it starved the diode at ss, 125 C and IOUT moved 7 % at the load of route
+* open in PD, where the cascodes are off
 XMDE  ke    PDB  VSS VSS sg13_lv_nmos w=1u l=1u
 .ends dowref_out

@@ -1,19 +1,17 @@
-* All-MOS divider: the sense copy MS against the long sink sets the threshold. Dead loop:
-* S low, KS = NOR(S, PD, FS) high, the kick pulls PG down; MS beats the sink near a
-* third of the final current and the kick lets go. PD or FS block the kick, turn the sink
+* All-MOS divider: the sense copy MS against the sink sets the threshold. Dead loop:
+* S low, KS = NOR(S, PD, FS) high, the kick pulls PG down; MS beats the sink near 0.25 to
+* 0.6 of the final current and the kick lets go. PD or FS block the kick, turn the sink
 * off and ground VB1, so every restart begins from the same dead state.
 .subckt dowref_start VDD VSS PG VB1 PD PDB FS FSB KS
-* sense copy: an eighth of a mirror unit, over twice the sink at the least Iout
+* sense copy: an eighth of a mirror unit, 1.4 times the sink or more at the final Iout
 XMS  s   PG  VDD VDD sg13_lv_pmos w=2.5u l=8u
 * C_S, MIM 13x13 um (about 0.25 pF): filters S; 1 pF held the kick on until the loop
 * overshot 2 to 3 times (doc/failures.md)
 XCS  s   VSS cap_cmim w=13u l=13u
-* sink W/L 1/400, a few hundred nA; gates on PDB, since 9 um2 of thin oxide at AVDD
-* leaks about 80 nA at ff, 125 C (doc/failures.md, F4)
-XMLa s   PDB l1  VSS sg13_lv_nmos w=0.15u l=15u
-XMLb l1  PDB l2  VSS sg13_lv_nmos w=0.15u l=15u
-XMLc l2  PDB l3  VSS sg13_lv_nmos w=0.15u l=15u
-XMLd l3  PDB VSS VSS sg13_lv_nmos w=0.15u l=15u
+* sink, thick oxide: less overdrive at AVDD than the old thin-oxide stack (four 0.15u/15u),
+* so it falls less hot; 0.28 of MS's final current at ss_hot (was 0.16), 0.71 at most
+* (ff, -40 C, 1.32 V). Gate on PDB; the kit's HV model draws no gate current (F4)
+XMLa s   PDB VSS VSS sg13_hv_nmos w=0.3u l=10u
 * S held low in PD; off NMOS at minimum length, since the kit's long NMOS leak more
 XSPD s   PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * NOR

@@ -26,17 +26,29 @@ Cw_nb    xbias.nb  VSS 15f
 Cw_n9    xbias.n9  VSS 8f
 Cw_s     xstart.s  VSS 3f
 Cw_nd    xout.nd   VSS 5f
-Cw_po    xout.po   VSS 15f
+Cw_po    xout.po   VSS 5f
+Cw_pf    xout.pf   VSS 15f
+Cw_p1    xout.p1   VSS 5f
+Cw_tm    xout.tm   VSS 3f
+Cw_byg   xout.byg  VSS 3f
+Cw_byd   xout.byd  VSS 3f
+Cw_bya   xout.bya  VSS 3f
+Cw_byab  xout.byab VSS 3f
+Cw_pp    xout.pp   VSS 2f
+Cw_ppg   xout.ppg  VSS 3f
+Cw_nng   xout.nng  VSS 3f
+Cw_ya    xout.ya   VSS 2f
+Cw_yd    xout.yd   VSS 2f
+Cw_ppd   xout.ppd  VSS 3f
 Cw_xo    xout.xo   VSS 8f
 Cw_xt    xout.xt   VSS 8f
 Cw_vcp   xout.vcp  VSS 10f
-Cw_vcpt  xout.vcpt VSS 10f
+Cw_vbg   xout.vbg  VSS 10f
 Cw_vb    xout.vb   VSS 3f
+Cw_vq    xout.vq   VSS 2f
+Cw_vr    xout.vr   VSS 2f
 Cw_ct    xamp.ct   VSS 2f
 Cw_nb1   xbias.nb1 VSS 2f
-Cw_l1    xstart.l1 VSS 2f
-Cw_l2    xstart.l2 VSS 2f
-Cw_l3    xstart.l3 VSS 2f
 Cw_n1    xstart.n1 VSS 1f
 Cw_n2    xstart.n2 VSS 1f
 Cw_k1    xstart.k1 VSS 1f

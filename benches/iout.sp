@@ -16,25 +16,30 @@ Vio  iout   0 0.55
 Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .control
-save i(Vio) v(avdd) v(x1.nt) v(x1.d1) v(x1.vb2) v(x1.vb1) v(x1.pg) v(x1.nr) v(x1.xamp.cs)
-tran 20n 80u uic
-meas tran ia avg i(Vio) from=60u to=70u
-meas tran ib avg i(Vio) from=70u to=80u
+save i(Vio) v(avdd) v(x1.nt) v(x1.d1) v(x1.vb2) v(x1.vb1) v(x1.pg) v(x1.nr) v(x1.xamp.cs) v(x1.xout.byd)
+tran 20n 90u uic
+* the bypass opens when byd falls: the last instant with byd high (the run's end if it
+* never fell); the windows start 40 us after it or later: 30 us are five of the filter's
+* time constants at ss_hot (5.6 us), the slowest corner
+let topen_us = vecmax(time * (v(x1.xout.byd) gt 0.5)) * 1e6
+echo "bypass_open_us = $&topen_us"
+meas tran ia avg i(Vio) from=70u to=80u
+meas tran ib avg i(Vio) from=80u to=90u
 let drift = abs(ia - ib) / abs(ib)
-if (ib > 1e-6) and (drift < 0.002)
+if (ib > 1e-6) and (drift < 0.002) and (topen_us < 40)
   let iout_ua = ib * 1e6
   echo "iout_ua = $&iout_ua"
 else
   echo "loop dead or not settled: ib = $&ib, drift = $&drift (no figure)"
 end
-meas tran vnt avg v(x1.nt) from=70u to=80u
-meas tran vd1 avg v(x1.d1) from=70u to=80u
-meas tran vb2 avg v(x1.vb2) from=70u to=80u
-meas tran vb1 avg v(x1.vb1) from=70u to=80u
-meas tran vpg avg v(x1.pg) from=70u to=80u
-meas tran vnr avg v(x1.nr) from=70u to=80u
-meas tran vcs avg v(x1.xamp.cs) from=70u to=80u
-meas tran avdd avg v(avdd) from=70u to=80u
+meas tran vnt avg v(x1.nt) from=80u to=90u
+meas tran vd1 avg v(x1.d1) from=80u to=90u
+meas tran vb2 avg v(x1.vb2) from=80u to=90u
+meas tran vb1 avg v(x1.vb1) from=80u to=90u
+meas tran vpg avg v(x1.pg) from=80u to=90u
+meas tran vnr avg v(x1.nr) from=80u to=90u
+meas tran vcs avg v(x1.xamp.cs) from=80u to=90u
+meas tran avdd avg v(avdd) from=80u to=90u
 let vnt_mv = vnt * 1000
 let vb1_mv = vb1 * 1000
 let vd1_vb2_mv = (vd1 - vb2) * 1000

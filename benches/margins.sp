@@ -16,7 +16,7 @@ Vio  iout   0 0.7
 Vat  atest  0 0.7
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .control
-save @n.x1.xout.xnd.nsg13_lv_nmos[ids] @n.x1.xout.xnd.nsg13_lv_nmos[vdss] @n.x1.xout.xnd.nsg13_lv_nmos[vds] @n.x1.xcore.xm3.nsg13_lv_pmos[vds] @n.x1.xcore.xm3.nsg13_lv_pmos[vdss] @n.x1.xcore.xm3.nsg13_lv_pmos[ids] @n.x1.xcore.xm4.nsg13_lv_pmos[vds] @n.x1.xcore.xm4.nsg13_lv_pmos[vdss] @n.x1.xcore.xm4.nsg13_lv_pmos[ids] @n.x1.xcore.xm5.nsg13_lv_pmos[vds] @n.x1.xcore.xm5.nsg13_lv_pmos[vdss] @n.x1.xcore.xm5.nsg13_lv_pmos[ids] @n.x1.xcore.xm7.nsg13_lv_pmos[vds] @n.x1.xcore.xm7.nsg13_lv_pmos[vdss] @n.x1.xcore.xm7.nsg13_lv_pmos[ids] @n.x1.xout.xmh.nsg13_lv_pmos[vds] @n.x1.xout.xmh.nsg13_lv_pmos[vdss] @n.x1.xout.xmh.nsg13_lv_pmos[ids] @n.x1.xout.xpo.nsg13_lv_pmos[vds] @n.x1.xout.xpo.nsg13_lv_pmos[vdss] @n.x1.xout.xpo.nsg13_lv_pmos[ids] @n.x1.xout.xmco.nsg13_lv_pmos[vds] @n.x1.xout.xmco.nsg13_lv_pmos[vdss] @n.x1.xout.xmco.nsg13_lv_pmos[ids] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[ids] @n.x1.xout.xmct.nsg13_lv_pmos[vds] @n.x1.xout.xmct.nsg13_lv_pmos[vdss] @n.x1.xout.xmct.nsg13_lv_pmos[ids] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[ids] @n.x1.xcore.xm1a.nsg13_lv_nmos[vds] @n.x1.xcore.xm1a.nsg13_lv_nmos[vdss] @n.x1.xcore.xm1a.nsg13_lv_nmos[ids] @n.x1.xcore.xm2a.nsg13_lv_nmos[vds] @n.x1.xcore.xm2a.nsg13_lv_nmos[vdss] @n.x1.xcore.xm2a.nsg13_lv_nmos[ids] @n.x1.xbias.xm9.nsg13_lv_nmos[vds] @n.x1.xbias.xm9.nsg13_lv_nmos[vdss] @n.x1.xbias.xm9.nsg13_lv_nmos[ids] @n.x1.xbias.xm10a.nsg13_lv_nmos[vds] @n.x1.xbias.xm10a.nsg13_lv_nmos[vdss] @n.x1.xbias.xm10a.nsg13_lv_nmos[ids] @n.x1.xamp.xmt.nsg13_lv_nmos[vds] @n.x1.xamp.xmt.nsg13_lv_nmos[vdss] @n.x1.xamp.xmt.nsg13_lv_nmos[ids] @n.x1.xamp.xma.nsg13_lv_nmos[vds] @n.x1.xamp.xma.nsg13_lv_nmos[vdss] @n.x1.xamp.xma.nsg13_lv_nmos[ids] @n.x1.xout.xnc.nsg13_lv_nmos[vds] @n.x1.xout.xnc.nsg13_lv_nmos[vdss] @n.x1.xout.xnc.nsg13_lv_nmos[ids] @n.x1.xbias.xm10b.nsg13_lv_nmos[ids]
+save @n.x1.xout.xnd.nsg13_lv_nmos[ids] @n.x1.xout.xnd.nsg13_lv_nmos[vdss] @n.x1.xout.xnd.nsg13_lv_nmos[vds] @n.x1.xcore.xm3.nsg13_lv_pmos[vds] @n.x1.xcore.xm3.nsg13_lv_pmos[vdss] @n.x1.xcore.xm3.nsg13_lv_pmos[ids] @n.x1.xcore.xm4.nsg13_lv_pmos[vds] @n.x1.xcore.xm4.nsg13_lv_pmos[vdss] @n.x1.xcore.xm4.nsg13_lv_pmos[ids] @n.x1.xcore.xm5.nsg13_lv_pmos[vds] @n.x1.xcore.xm5.nsg13_lv_pmos[vdss] @n.x1.xcore.xm5.nsg13_lv_pmos[ids] @n.x1.xcore.xm7.nsg13_lv_pmos[vds] @n.x1.xcore.xm7.nsg13_lv_pmos[vdss] @n.x1.xcore.xm7.nsg13_lv_pmos[ids] @n.x1.xout.xmh.nsg13_lv_pmos[vds] @n.x1.xout.xmh.nsg13_lv_pmos[vdss] @n.x1.xout.xmh.nsg13_lv_pmos[ids] @n.x1.xout.xpo.nsg13_hv_pmos[vds] @n.x1.xout.xpo.nsg13_hv_pmos[vdss] @n.x1.xout.xpo.nsg13_hv_pmos[ids] @n.x1.xout.xmco.nsg13_hv_pmos[vds] @n.x1.xout.xmco.nsg13_hv_pmos[vdss] @n.x1.xout.xmco.nsg13_hv_pmos[ids] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[ids] @n.x1.xout.xmct.nsg13_hv_pmos[vds] @n.x1.xout.xmct.nsg13_hv_pmos[vdss] @n.x1.xout.xmct.nsg13_hv_pmos[ids] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[ids] @n.x1.xcore.xm1a.nsg13_lv_nmos[vds] @n.x1.xcore.xm1a.nsg13_lv_nmos[vdss] @n.x1.xcore.xm1a.nsg13_lv_nmos[ids] @n.x1.xcore.xm2a.nsg13_lv_nmos[vds] @n.x1.xcore.xm2a.nsg13_lv_nmos[vdss] @n.x1.xcore.xm2a.nsg13_lv_nmos[ids] @n.x1.xbias.xm9.nsg13_lv_nmos[vds] @n.x1.xbias.xm9.nsg13_lv_nmos[vdss] @n.x1.xbias.xm9.nsg13_lv_nmos[ids] @n.x1.xbias.xm10a.nsg13_lv_nmos[vds] @n.x1.xbias.xm10a.nsg13_lv_nmos[vdss] @n.x1.xbias.xm10a.nsg13_lv_nmos[ids] @n.x1.xamp.xmt.nsg13_lv_nmos[vds] @n.x1.xamp.xmt.nsg13_lv_nmos[vdss] @n.x1.xamp.xmt.nsg13_lv_nmos[ids] @n.x1.xamp.xma.nsg13_lv_nmos[vds] @n.x1.xamp.xma.nsg13_lv_nmos[vdss] @n.x1.xamp.xma.nsg13_lv_nmos[ids] @n.x1.xout.xnc.nsg13_lv_nmos[vds] @n.x1.xout.xnc.nsg13_lv_nmos[vdss] @n.x1.xout.xnc.nsg13_lv_nmos[ids] @n.x1.xbias.xm10b.nsg13_lv_nmos[ids]
 tran 50n 80u uic
 let tlast = time[length(time) - 1]
 if tlast < 79.9e-6
@@ -58,16 +58,16 @@ let sat_mh_mv = (abs(mh_vds) - abs(mh_vdss)) * 1000
 let ids_mh_ua = abs(mh_ids) * 1e6
 echo "sat_mh_mv = $&sat_mh_mv"
 echo "ids_mh_ua = $&ids_mh_ua"
-meas tran po_vds find @n.x1.xout.xpo.nsg13_lv_pmos[vds] at=80u
-meas tran po_vdss find @n.x1.xout.xpo.nsg13_lv_pmos[vdss] at=80u
-meas tran po_ids find @n.x1.xout.xpo.nsg13_lv_pmos[ids] at=80u
+meas tran po_vds find @n.x1.xout.xpo.nsg13_hv_pmos[vds] at=80u
+meas tran po_vdss find @n.x1.xout.xpo.nsg13_hv_pmos[vdss] at=80u
+meas tran po_ids find @n.x1.xout.xpo.nsg13_hv_pmos[ids] at=80u
 let sat_po_mv = (abs(po_vds) - abs(po_vdss)) * 1000
 let ids_po_ua = abs(po_ids) * 1e6
 echo "sat_po_mv = $&sat_po_mv"
 echo "ids_po_ua = $&ids_po_ua"
-meas tran mco_vds find @n.x1.xout.xmco.nsg13_lv_pmos[vds] at=80u
-meas tran mco_vdss find @n.x1.xout.xmco.nsg13_lv_pmos[vdss] at=80u
-meas tran mco_ids find @n.x1.xout.xmco.nsg13_lv_pmos[ids] at=80u
+meas tran mco_vds find @n.x1.xout.xmco.nsg13_hv_pmos[vds] at=80u
+meas tran mco_vdss find @n.x1.xout.xmco.nsg13_hv_pmos[vdss] at=80u
+meas tran mco_ids find @n.x1.xout.xmco.nsg13_hv_pmos[ids] at=80u
 let sat_mco_mv = (abs(mco_vds) - abs(mco_vdss)) * 1000
 let ids_mco_ua = abs(mco_ids) * 1e6
 echo "sat_mco_mv = $&sat_mco_mv"
@@ -79,9 +79,9 @@ let sat_mko_mv = (abs(mko_vds) - abs(mko_vdss)) * 1000
 let ids_mko_ua = abs(mko_ids) * 1e6
 echo "sat_mko_mv = $&sat_mko_mv"
 echo "ids_mko_ua = $&ids_mko_ua"
-meas tran mct_vds find @n.x1.xout.xmct.nsg13_lv_pmos[vds] at=80u
-meas tran mct_vdss find @n.x1.xout.xmct.nsg13_lv_pmos[vdss] at=80u
-meas tran mct_ids find @n.x1.xout.xmct.nsg13_lv_pmos[ids] at=80u
+meas tran mct_vds find @n.x1.xout.xmct.nsg13_hv_pmos[vds] at=80u
+meas tran mct_vdss find @n.x1.xout.xmct.nsg13_hv_pmos[vdss] at=80u
+meas tran mct_ids find @n.x1.xout.xmct.nsg13_hv_pmos[ids] at=80u
 let sat_mct_mv = (abs(mct_vds) - abs(mct_vdss)) * 1000
 let ids_mct_ua = abs(mct_ids) * 1e6
 echo "sat_mct_mv = $&sat_mct_mv"

@@ -1,17 +1,19 @@
 * dowref psrr: relative rejection of IOUT, (dVDD/VDD)/(dIout/Iout)
-* Transient: 10 mV at 1 MHz on AVDD from 60 us; the 1 MHz part of IOUT over 16 whole
-* periods (64 to 80 us), the drift removed by the line through the means of the two halves,
+* Transient: 10 mV at 1 MHz on AVDD from 80 us; the 1 MHz part of IOUT over 16 whole
+* periods (84 to 100 us), the drift removed by the line through the means of the two halves,
 * Hann-weighted. AC: ac 1 on AVDD at the operating point the transient reached (its last
 * node voltages as guesses), 1 kHz to 10 MHz. rej_1meg_db is the lesser of the two at
 * 1 MHz, printed only if the two agree within 1 dB. AVDD ramps in 1 us: after a 10 us
-* ramp the ss_hot loop still crept at 60 us (doc/failures.md, F5)
+* ramp the ss_hot loop still crept at 60 us (doc/failures.md, F5). The settled windows
+* (60 to 80 us) start 30 us or more after the bypass opens: five of the filter's time
+* constants at ss_hot (5.6 us), the slowest corner; a later opening prints no figure
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
 .include analog/dowref.spice
 .csparam vdd_v = {vdd}
 Va   avdd0  0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
-Vr   avdd avdd0 sin(0 10m 1meg 60u)
+Vr   avdd avdd0 sin(0 10m 1meg 80u)
 Vd   dvdd   0 dc {dvdd} pwl(0 0 1u {dvdd})
 Vpd  pd_in   0 0
 Vts  tsel_in 0 0
@@ -28,14 +30,17 @@ X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .option reltol=1e-6 abstol=1e-14 vntol=1e-8 trtol=1
 * guesses for the operating point, set from the transient's last values below
 .param g_pg=0 g_d1=0 g_vb1=0 g_vb2=0 g_nt=0 g_nr=0 g_ve=0 g_po=0 g_nd=0 g_vcp=0
+.param g_pf=0 g_p1=0 g_vbg=0 g_tm=0
 .nodeset v(x1.pg)={g_pg} v(x1.d1)={g_d1} v(x1.vb1)={g_vb1} v(x1.vb2)={g_vb2} v(x1.nt)={g_nt}
 + v(x1.nr)={g_nr} v(x1.ve)={g_ve} v(x1.xout.po)={g_po} v(x1.xout.nd)={g_nd} v(x1.xout.vcp)={g_vcp}
++ v(x1.xout.pf)={g_pf} v(x1.xout.p1)={g_p1} v(x1.xout.vbg)={g_vbg} v(x1.xout.tm)={g_tm}
 .control
 save i(Vio) v(avdd) v(x1.pg) v(x1.d1) v(x1.vb1) v(x1.vb2) v(x1.nt) v(x1.nr) v(x1.ve)
-+ v(x1.xout.po) v(x1.xout.nd) v(x1.xout.vcp)
-tran 5n 80u 40u 5n uic
-meas tran i0 avg i(Vio) from=50u to=60u
-meas tran i0b avg i(Vio) from=40u to=50u
++ v(x1.xout.po) v(x1.xout.nd) v(x1.xout.vcp) v(x1.xout.pf) v(x1.xout.p1) v(x1.xout.vbg)
++ v(x1.xout.tm) v(x1.xout.byd)
+tran 5n 100u 0 5n uic
+meas tran i0 avg i(Vio) from=70u to=80u
+meas tran i0b avg i(Vio) from=60u to=70u
 let drift = abs(i0 - i0b) / abs(i0)
 let last = length(time) - 1
 set i0_s = "$&i0"
@@ -60,9 +65,23 @@ let g = v(x1.xout.nd)[last]
 set g_nd = "$&g"
 let g = v(x1.xout.vcp)[last]
 set g_vcp = "$&g"
+let g = v(x1.xout.pf)[last]
+set g_pf = "$&g"
+let g = v(x1.xout.p1)[last]
+set g_p1 = "$&g"
+let g = v(x1.xout.vbg)[last]
+set g_vbg = "$&g"
+let g = v(x1.xout.tm)[last]
+set g_tm = "$&g"
+* the bypass opens when byd falls: the last instant with byd high (the run's end if it
+* never fell)
+let topen_us = vecmax(time * (v(x1.xout.byd) gt 0.5)) * 1e6
+set topen_s = "$&topen_us"
+let g = v(x1.xout.byd)[last]
+set byd_s = "$&g"
 * 1 MHz part over 3200 points at 5 ns: 16 periods
 linearize i(Vio) v(avdd)
-let k0 = (64u - time[0]) / 5n
+let k0 = (84u - time[0]) / 5n
 let kk = vector(3200)
 let ts = time[k0, k0 + 3199]
 let w = 0.5 - 0.5 * cos(2 * pi * kk / 3200)
@@ -83,8 +102,9 @@ let iout_ua = $i0_s * 1e6
 let dpct = $drift_s * 100
 echo "iout_ua = $&iout_ua"
 echo "drift_pct = $&dpct"
-if ($i0_s < 1e-6) or ($drift_s > 0.002)
-  echo "loop dead or not settled before the ripple: iout = $&iout_ua uA, drift $&dpct % over 10 us (no figure)"
+echo "bypass_open_us = $topen_s"
+if ($i0_s < 1e-6) or ($drift_s > 0.002) or ($byd_s > 0.5) or ($topen_s > 30)
+  echo "loop dead, bypass opened late or never, or not settled before the ripple: iout = $&iout_ua uA, drift $&dpct % over 10 us (no figure)"
 else
   let rt = 20 * log10(($v1_s / vdd_v) / ($i1_s * 1e-9 / $i0_s))
   set rt_s = "$&rt"
@@ -100,6 +120,10 @@ else
   alterparam g_po = $g_po
   alterparam g_nd = $g_nd
   alterparam g_vcp = $g_vcp
+  alterparam g_pf = $g_pf
+  alterparam g_p1 = $g_p1
+  alterparam g_vbg = $g_vbg
+  alterparam g_tm = $g_tm
   reset
 * the operating point needs reltol 1e-3 and 1 Tohm on every node, as in the loop deck
 * (doc/failures.md, F12); the AC run is linear and needs no more
@@ -144,8 +168,15 @@ else
     echo "vsg_pg_1meg_db = $&r"
     let r = db((v(avdd)[60] - v(x1.xout.po)[60]) / v(avdd)[60])
     echo "vsg_po_1meg_db = $&r"
+    let r = db((v(avdd)[60] - v(x1.xout.pf)[60]) / v(avdd)[60])
+    echo "vsg_pf_1meg_db = $&r"
     let r = db((v(avdd)[60] - v(x1.xout.vcp)[60]) / v(avdd)[60])
     echo "vsg_vcp_1meg_db = $&r"
+* the filter PO to PF against AVDD; its -3 dB point gives one time constant
+    let hf = abs((v(avdd) - v(x1.xout.pf)) / (v(avdd) - v(x1.xout.po)))
+    meas ac f3 when hf=0.7071 fall=1
+    let tau_us = 1e6 / (2 * pi * f3)
+    echo "filter_tau_us = $&tau_us"
     let r = db((v(avdd)[60] - v(x1.xout.vbg)[60]) / v(avdd)[60] + 1e-12)
     echo "vsg_vbg_1meg_db = $&r"
     let r = db(v(x1.xout.nd)[60] / v(avdd)[60])

@@ -11,6 +11,8 @@ CASES = ROOT / "tests/cases"
 VDD = 1.2
 TOLERANCE_DB = 0.5
 NODES = {"vsg_pg_1meg_db": -20.0, "vsg_po_1meg_db": -40.0, "vsg_vcp_1meg_db": -60.0,
+         "vsg_pf_1meg_db": -40.0 - 10 * math.log10(1 + (2 * math.pi) ** 2), "filter_tau_us": 1.0,
+         "bypass_open_us": 20.05,
          "vsg_vbg_1meg_db": -80.0, "vgs_nd_1meg_db": 20 * math.log10(0.5)}
 
 
@@ -28,6 +30,7 @@ KNOWN = {
     "psrr_flat60.sp": flat(60.0),
     "psrr_onepole.sp": high_pass(30.0, 300e3),
     "psrr_unsettled.sp": None,
+    "psrr_closed.sp": None,
 }
 AT = {"rej_1k_db": 1e3, "rej_10k_db": 1e4, "rej_100k_db": 1e5, "rej_1meg_ac_db": 1e6,
       "rej_1meg_tran_db": 1e6, "rej_1meg_db": 1e6, "rej_10meg_db": 1e7}

@@ -16,8 +16,9 @@ R7  nr   VSS 1k
 R8  ve   VSS 1k
 .ends psrr_nodes
 
-* PO -40 dB, VCP -60 dB, VBG -80 dB from AVDD; nd half of AVDD to VSS, -6.02 dB
-.subckt psrr_out AVDD VSS
+* PO -40 dB, VCP -60 dB, VBG -80 dB from AVDD; nd half of AVDD to VSS, -6.02 dB; PF
+* from PO through one pole to AVDD at 1 us (-56.1 dB at 1 MHz); the bypass opens at topen
+.subckt psrr_out AVDD VSS topen=20u
 R1  AVDD po   1k
 R2  po   VSS  99k
 R3  AVDD vcp  1k
@@ -26,4 +27,10 @@ R5  AVDD vbg  1k
 R6  vbg  VSS  9999k
 R7  AVDD nd   1k
 R8  nd   VSS  1k
+R9  po   pf   1meg
+C9  pf   AVDD 1p
+R10 AVDD p1   1k
+R11 AVDD vq   1k
+R12 AVDD tm   1k
+Vby byd  VSS  pwl(0 1.2 {topen} 1.2 {topen + 0.1u} 0)
 .ends psrr_out
