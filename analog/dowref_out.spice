@@ -78,6 +78,9 @@ XTRK  tm    KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * 125 C, and more at L 0.5u
 XIAP  ya    tm   VDD VDD sg13_lv_pmos w=0.15u l=2u
 XIAN  ya    tm   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* slows ya's edge to tens of ns: with ya switching in about 1 ns ngspice lost its
+* timestep at ff, -40 C, 1.14 V
+XCYA  ya    VSS  cap_cmim w=4u l=4u
 XIBP  byab  ya   VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 XIBN  byab  ya   VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XIEP  bya   byab VDD VDD sg13_hv_pmos w=0.6u l=0.45u
