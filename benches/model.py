@@ -26,7 +26,7 @@ FIT_SUPPLIES = (1.14, 1.32)              # V, at 27 C
 CHECK_TEMPS = (0.0, 85.0)
 CHECK_SUPPLIES = (1.26, 1.14, 1.32)
 # IOUT over the probe unit's current as drawn in dowref_out: the half unit XMH, the
-# NMOS re-mirror 1:1, and PO (60u) to the IOUT copy (120u)
+# NMOS re-mirror 1:1, and PO (120u/2u) to the IOUT copy (240u/2u)
 OUT_RATIO = 0.5 * 1.0 * 2.0
 TRAMP = 1e-6                             # s, AVDD ramp at every start
 SETTLE_BAND = 0.05
@@ -49,12 +49,15 @@ def top_subckt():
     return re.sub(r"(?im)^\.include\s+\S*dowref_wires\.spice\s*$", lambda _: wires, text)
 
 
+def wire_lines():
+    return [line for line in (ROOT / "analog/dowref_wires.spice").read_text().splitlines() if line.startswith("Cw")]
+
+
 def fit_subckt():
     """The four blocks that the fit sees, wired as in the top, with their wiring estimate."""
-    wires = [line for line in (ROOT / "analog/dowref_wires.spice").read_text().splitlines()
-             if line.startswith("Cw") and not re.search(r"\s(xout\.\S+|xctl\.\S+|ten|tenb)\s", line)]
+    wires = [line for line in wire_lines() if not re.search(r"\s(xout\.\S+|xctl\.\S+|ten|tenb)\s", line)]
     return "\n".join([
-        ".subckt fit_blocks AVDD VSS pg vb2 pd pdb fs fsb",
+        ".subckt fit_blocks AVDD VSS pg vb2 pd pdb fs fsb ks",
         "Xcore  AVDD VSS pg d1 vb1 vb2 nt nr ve dowref_core",
         "Xbias  AVDD VSS vb2 nt nr ve pd pdb fs fsb dowref_bias",
         "Xamp   AVDD VSS d1 vb2 pg pdb fsb dowref_amp",
@@ -135,16 +138,19 @@ def fit_run(temp):
         f"Vfs fs 0 {pwl(fs_wave)}",
         "Epdb pdb 0 vol='v(avdd)-v(pd)'",
         "Efsb fsb 0 vol='v(avdd)-v(fs)'",
-        "X1 avdd 0 pg vb2 pd pdb fs fsb fit_blocks",
+        "X1 avdd 0 pg vb2 pd pdb fs fsb ks fit_blocks",
         # probe: a mirror unit on PG, its drain held at VB2 as the core's M4 and M6 are;
         # its supply is a copy of AVDD, so i(Va) is the blocks' own current
         "Eap avp 0 avdd 0 1",
         "XMU du pg avp avp sg13_lv_pmos w=20u l=8u ng=2",
         "Vmu du vu 0",
         "Eu vu 0 vb2 0 1",
-        # the rest of the output block's gates on PG (XMH, XMBF; XMBT is the probe's size)
+        # the rest of the output block's gates on PG (XMH, XMBF, XMBU, XTI; XMBT is the
+        # probe's size)
         "XLH lh pg avp avp sg13_lv_pmos w=10u l=8u",
         "XLB lh pg avp avp sg13_lv_pmos w=2.5u l=8u",
+        "XLU lh pg avp avp sg13_lv_pmos w=20u l=8u ng=2",
+        "XLT lh pg avp avp sg13_lv_pmos w=0.5u l=16u",
         "Elh lh 0 vb2 0 1",
     ])
     folder = deck(f"fit at {temp:g} C", temp, body, ["i(Vmu)", "i(Va)", "v(avdd)"], tstop, RUN / f"fit_{temp:g}C")
@@ -188,6 +194,134 @@ def check_restarts():
     points = [(0.0, 0.0), (TRAMP, VDD)]
     t, iout = check_deck(TEMP, points, pulse(*T_PD, DVDD), pulse(*T_FS, DVDD), T_END, "check_restarts")
     return t, iout
+
+
+def out_deck(body, analysis, saves, folder, written=None):
+    """dowref_out with its wiring estimate, the mode pins at AVDD's levels."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = "\n".join([
+        f"output block at {TEMP:g} C",
+        f'.include "{HEADER}"',
+        f".temp {TEMP:g}",
+        f'.include "{NETLIST}"',
+        body,
+        "Epdb pdb 0 vol='v(avdd)-v(pd)'",
+        "Efsb fsb 0 vol='v(avdd)-v(fs)'",
+        "Vten ten 0 0",
+        "Etenb tenb 0 avdd 0 1",
+        "Vio iout 0 0.55",
+        "Vat atest 0 0.55",
+        "Xout avdd 0 pg iout atest ten tenb pd pdb fs fsb ks dowref_out",
+        *[re.sub(r"\sVSS\s", " 0 ", line) for line in wire_lines() if re.search(r"\sxout\.\S+\s", line)],
+        ".control",
+        "save " + " ".join(saves),
+        analysis,
+        "wrdata wave.txt " + " ".join(written or saves),
+        ".endc",
+        ".end", ""])
+    (folder / "deck.sp").write_text(text)
+    return folder
+
+
+# dowref_out's nodes at the end of its run: guesses for the filter's operating point
+OUT_NODES = ("po", "p1", "pf", "nd", "pk", "tm", "vcp", "vbg", "vb", "vbt", "ng", "yb", "yt", "vq", "vr")
+
+
+def out_open():
+    """The fit blocks driving dowref_out through the check's restarts: the bypass opens
+    when byd falls; PG and dowref_out's nodes at the end for the filter's operating point."""
+    points = [(0.0, 0.0), (TRAMP, VDD)]
+    body = "\n".join([
+        fit_subckt(),
+        f"Va avdd 0 {pwl(points)}",
+        f"Vpd pd 0 {pwl(pulse(*T_PD, VDD))}",
+        f"Vfs fs 0 {pwl(pulse(*T_FS, VDD))}",
+        "X1 avdd 0 pg vb2 pd pdb fs fsb ks fit_blocks"])
+    saves = ["v(xout.byd)", "v(pg)", "v(avdd)", *(f"v(xout.{node})" for node in OUT_NODES)]
+    folder = out_deck(body, f"tran 50n {T_END:.9g} uic", saves, RUN / "out_open")
+    t, y = ngspice(folder)
+    byd, pg, avdd = y[:, 0], y[:, 1], y[:, 2]
+    ends = {node: float(y[-1, 3 + k]) for k, node in enumerate(OUT_NODES)}
+    t114 = float(t[np.argmax(avdd >= 1.14)])
+    opens = {}
+    for label, start, end in (("up", t114, T_PD[0]), ("pd", T_PD[1] + 5e-9, T_FS[0]), ("fs", T_FS[1] + 5e-9, T_END)):
+        inside = (t > start) & (t < end)
+        high = byd[inside] > 0.5 * VDD
+        if not high.any() or high[-1]:
+            raise Failed(f"the bypass did not close and open again after the {label} start")
+        # the last closed sample, then the crossing between it and the next
+        k = np.nonzero(inside)[0][np.nonzero(high)[0][-1]]
+        edge = t[k] + (byd[k] - 0.5 * VDD) / (byd[k] - byd[k + 1]) * (t[k + 1] - t[k])
+        opens[label] = float(edge - start)
+    return opens, mean(t, VDD - pg, (T_END - 2e-6, T_END)), ends
+
+
+def poles(f, h):
+    """Two real poles, a gain and a feedthrough through h (complex least squares, on a grid
+    of both poles): h = k / ((1 + s tau1) (1 + s tau2)) + d. The feedthrough is PF's
+    capacitance to VSS over its whole, which the poles leave above them."""
+    s = 2j * math.pi * f
+    best = (math.inf,)
+    for grid in (np.geomspace(1e-9, 1e-4, 251), None):
+        if grid is None:
+            grid = np.geomspace(best[2] / 1.1, best[1] * 1.1, 201)
+        for tau1 in grid:
+            tau2 = grid[grid <= tau1]
+            a = 1 / ((1 + s[None, :] * tau1) * (1 + s[None, :] * tau2[:, None]))
+            # k and d by least squares over real and imaginary parts
+            aa, a1, n = (abs(a) ** 2).sum(1), a.real.sum(1), len(f)
+            ay, y1 = (a.real * h.real + a.imag * h.imag).sum(1), h.real.sum()
+            det = aa * n - a1 * a1
+            k, d = (ay * n - a1 * y1) / det, (aa * y1 - a1 * ay) / det
+            error = np.sqrt((abs(k[:, None] * a + d[:, None] - h[None, :]) ** 2).mean(1))
+            j = int(np.argmin(error))
+            if error[j] < best[0]:
+                best = (float(error[j]), float(tau1), float(tau2[j]), float(k[j]), float(d[j]))
+    return best
+
+
+def out_filter(vsg_pg, ends):
+    """(AVDD - PF) over (AVDD - PO) with the bypass open, AVDD's AC at PG's settled VSG."""
+    body = "\n".join([
+        # guesses from the run's end, reltol 1e-3 and 1 Tohm on every node, as the psrr
+        # deck's operating point (doc/failures.md, F12): at reltol 1e-4 the op fell back to
+        # a pseudo-transient that left the timer's node half charged (byd high at ss_cold)
+        ".nodeset " + " ".join(f"v(xout.{node})={value:.6g}" for node, value in ends.items()),
+        ".option reltol=1e-3 rshunt=1e12",
+        f"Va avdd 0 dc {VDD:.9g} ac 1",
+        f"Vpg pg 0 dc {VDD - vsg_pg:.9g}",
+        "Vpd pd 0 0",
+        "Vfs fs 0 0",
+        "Vks ks 0 0"])
+    analysis = "\n".join([
+        "op",
+        "print v(xout.byd) v(xout.tm) v(xout.po) v(xout.pf)",
+        "ac dec 20 1k 100meg",
+        "let h = (v(avdd) - v(xout.pf)) / (v(avdd) - v(xout.po))"])
+    folder = out_deck(body, analysis, ["v(avdd)", "v(xout.pf)", "v(xout.po)", "v(xout.byd)", "v(xout.tm)"],
+                      RUN / "out_filter", written=["h"])
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|aborted", line)]
+    if done.returncode or bad or not (folder / "wave.txt").exists() or f"TEMP = {TEMP:f}" not in log:
+        raise Failed(f"ngspice in out_filter: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    byd = re.search(r"(?m)^v\(xout\.byd\)\s*=\s*(\S+)", log)
+    if not byd or float(byd[1]) > 0.5 * VDD:
+        raise Failed("the bypass is not open at the filter's operating point")
+    for node in ("po", "pf"):
+        at = re.search(rf"(?m)^v\(xout\.{node}\)\s*=\s*(\S+)", log)
+        if not at or abs(float(at[1]) - ends[node]) > 5e-3:
+            raise Failed(f"the filter's operating point puts {node} more than 5 mV from the run's end")
+    data = np.loadtxt(folder / "wave.txt")
+    f, h = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    # down to -20 dB, above the feedthrough's floor (near -30 dB)
+    keep = np.cumprod(abs(h) >= 0.1) > 0
+    error, tau1, tau2, gain, feed = poles(f[keep], h[keep])
+    if error > 0.01:
+        raise Failed(f"two real poles miss the filter by {error * 100:.2f} % rms")
+    f3 = float(np.interp(-1 / math.sqrt(2), -abs(h), f))
+    return {"tau1": tau1, "tau2": tau2, "gain": gain, "feed": feed, "error": error, "tau_3db": 1 / (2 * math.pi * f3)}
 
 
 def mean(t, y, window):
@@ -329,10 +463,15 @@ def main():
         fits = {temp: pool.submit(fit_run, temp) for temp in FIT_TEMPS}
         settled = {temp: pool.submit(check_settled, temp) for temp in CHECK_TEMPS}
         restarts = pool.submit(check_restarts)
+        opens = pool.submit(out_open)
         fits = {temp: job.result() for temp, job in fits.items()}
         settled = {temp: job.result() for temp, job in settled.items()}
         t_tr, i_tr = restarts.result()
+        opens, vsg_pg, ends = opens.result()
     params, fitted_starts = fit(fits)
+    # one opening for every cause: the timer and its resets are the same
+    poles_ = out_filter(vsg_pg, ends)
+    params |= {"T_OPEN": float(np.mean(list(opens.values()))), "TAU1": poles_["tau1"], "TAU2": poles_["tau2"]}
 
     compared = []
     for temp in CHECK_TEMPS:
@@ -363,6 +502,11 @@ def main():
         k = kind.upper()
         print(f"fit start {kind}: peak {fig['peak']:.3f}, half {fig['half'] * 1e6:.3f} us, settle {fig['settle'] * 1e6:.3f} us"
               f" -> dead {params['DEAD_' + k] * 1e6:.3f} us, wn {params['WN_' + k]:.4g} rad/s")
+    print("fit bypass: opens " + ", ".join(f"{k} {v * 1e6:.3f} us" for k, v in opens.items())
+          + f" after the start (dowref_out on the fit blocks), PG's VSG {vsg_pg:.4f} V")
+    print(f"fit filter: (AVDD - PF) / (AVDD - PO) = {poles_['gain']:.4f} / ((1 + s tau1) (1 + s tau2)) + {poles_['feed']:.4f},"
+          f" tau1 {poles_['tau1'] * 1e6:.4f} us, tau2 {poles_['tau2'] * 1e6:.4f} us, {poles_['error'] * 100:.2f} % rms"
+          f" to -20 dB; -3 dB at {poles_['tau_3db'] * 1e6:.3f} us")
     worst = 0.0
     for label, model, transistors in compared:
         err = 100 * (model - transistors) / transistors
@@ -379,6 +523,9 @@ def main():
     print(f"tsu_pd_transistor_us = {starts['pd'][1]['settle'] * 1e6:.4g}")
     print(f"tsu_fs_model_us = {starts['fs'][0]['settle'] * 1e6:.4g}")
     print(f"tsu_fs_transistor_us = {starts['fs'][1]['settle'] * 1e6:.4g}")
+    print(f"t_open_us = {params['T_OPEN'] * 1e6:.4g}")
+    print(f"tau1_us = {params['TAU1'] * 1e6:.4g}")
+    print(f"tau2_us = {params['TAU2'] * 1e6:.4g}")
     print(f"iout_err_pct = {worst:.4g}")
 
 

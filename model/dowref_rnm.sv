@@ -7,6 +7,7 @@ package dowref_rnm_tt;
     localparam real DEAD_UP = 0.0, WN_UP = 1.126e6, PEAK_UP = 1.056;
     localparam real DEAD_PD = 0.0, WN_PD = 2.088e6, PEAK_PD = 1.327;
     localparam real DEAD_FS = 0.0, WN_FS = 6.711e6, PEAK_FS = 1.445;
+    localparam real T_OPEN = 13.43e-6, TAU1 = 1.745e-6, TAU2 = 0.0952e-6;
 endpackage
 
 module dowref_rnm #(
@@ -23,6 +24,10 @@ module dowref_rnm #(
     parameter real DEAD_UP = dowref_rnm_tt::DEAD_UP, WN_UP = dowref_rnm_tt::WN_UP, PEAK_UP = dowref_rnm_tt::PEAK_UP,
     parameter real DEAD_PD = dowref_rnm_tt::DEAD_PD, WN_PD = dowref_rnm_tt::WN_PD, PEAK_PD = dowref_rnm_tt::PEAK_PD,
     parameter real DEAD_FS = dowref_rnm_tt::DEAD_FS, WN_FS = dowref_rnm_tt::WN_FS, PEAK_FS = dowref_rnm_tt::PEAK_FS,
+    // the copies' gate filter: bypassed for T_OPEN after each start, then two real poles
+    parameter real T_OPEN  = dowref_rnm_tt::T_OPEN,  // s, start to the bypass opening
+    parameter real TAU1    = dowref_rnm_tt::TAU1,    // s, the filter's time constants
+    parameter real TAU2    = dowref_rnm_tt::TAU2,
     parameter real STEP    = 20.0                    // ns between updates
 ) (
     input  real  avdd,       // V
@@ -44,9 +49,14 @@ module dowref_rnm #(
     cause_t cause;
     logic   running;
     logic   warned_t, warned_v;
+    logic   open;            // the bypass across the filter is open
+    real    v1, v2;          // V, AVDD through the first and both sections
+
+    // one step of each first-order section
+    localparam real K1 = 1.0 - $exp(-STEP * 1e-9 / TAU1), K2 = 1.0 - $exp(-STEP * 1e-9 / TAU2);
 
     // the power law of uCox VT^2, less a fall that grows exponentially hot
-    // (doc/failures.md, F18), times a linear supply term
+    // (doc/failures.md, F18), times a linear supply term; v is AVDD through the filter
     function automatic real law(input real v, input real tc);
         real t;
         t = tc + 273.15;
@@ -75,6 +85,7 @@ module dowref_rnm #(
     initial begin
         running = 1'b0; warned_t = 1'b0; warned_v = 1'b0;
         t_start = 0.0; cause = UP;
+        open = 1'b0; v1 = 0.0; v2 = 0.0;
         iout = 0.0; iatest = 0.0; iavdd = 0.0;
     end
 
@@ -106,8 +117,18 @@ module dowref_rnm #(
         end
         if (temp_c >= TMIN && temp_c <= TMAX) warned_t = 1'b0;
 
+        // the timer is reset in PD and FS and runs from each start
+        open = running && pd === 1'b0 && fs === 1'b0 && $realtime * 1e-9 - t_start >= T_OPEN;
+        if (open) begin
+            v1 = v1 + K1 * (avdd - v1);
+            v2 = v2 + K2 * (v1 - v2);
+        end else begin
+            v1 = avdd;
+            v2 = avdd;
+        end
+
         if (running && pd !== 1'b1 && fs !== 1'b1 && pd !== 1'bx && fs !== 1'bx)
-            iout = law(avdd, temp_c) * settle($realtime * 1e-9 - t_start);
+            iout = law(v2, temp_c) * settle($realtime * 1e-9 - t_start);
         else
             iout = 0.0;
         iatest = (tsel === 1'b1) ? R_TEST * iout : 0.0;

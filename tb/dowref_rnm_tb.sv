@@ -11,6 +11,7 @@ module dowref_rnm_tb;
     parameter real DEAD_UP = dowref_rnm_tt::DEAD_UP, WN_UP = dowref_rnm_tt::WN_UP, PEAK_UP = dowref_rnm_tt::PEAK_UP;
     parameter real DEAD_PD = dowref_rnm_tt::DEAD_PD, WN_PD = dowref_rnm_tt::WN_PD, PEAK_PD = dowref_rnm_tt::PEAK_PD;
     parameter real DEAD_FS = dowref_rnm_tt::DEAD_FS, WN_FS = dowref_rnm_tt::WN_FS, PEAK_FS = dowref_rnm_tt::PEAK_FS;
+    parameter real T_OPEN = dowref_rnm_tt::T_OPEN, TAU1 = dowref_rnm_tt::TAU1, TAU2 = dowref_rnm_tt::TAU2;
 
     real    avdd = 0.0, temp_c = 27.0, iout, iatest, iavdd;
     logic   pd = 1'b0, tsel = 1'b0, fs = 1'b0;
@@ -19,7 +20,8 @@ module dowref_rnm_tb;
         .I300(I300), .ALPHA(ALPHA), .IFALL(IFALL), .TFALL(TFALL), .GAMMA(GAMMA), .R_TEST(R_TEST), .IQ(IQ), .IPD(IPD),
         .DEAD_UP(DEAD_UP), .WN_UP(WN_UP), .PEAK_UP(PEAK_UP),
         .DEAD_PD(DEAD_PD), .WN_PD(WN_PD), .PEAK_PD(PEAK_PD),
-        .DEAD_FS(DEAD_FS), .WN_FS(WN_FS), .PEAK_FS(PEAK_FS)
+        .DEAD_FS(DEAD_FS), .WN_FS(WN_FS), .PEAK_FS(PEAK_FS),
+        .T_OPEN(T_OPEN), .TAU1(TAU1), .TAU2(TAU2)
     ) dut (
         .avdd(avdd), .temp_c(temp_c), .pd(pd), .tsel(tsel), .fs(fs),
         .iout(iout), .iatest(iatest), .iavdd(iavdd)

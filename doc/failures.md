@@ -270,3 +270,104 @@ cause, not measured apart: the second cascode bias chain of F23 adds a 20u/8u ga
 PG, which the start-up's kick slews. Not fixed: a lighter chain (a quarter of the
 current) missed VB and cost the ATEST copy its margin (F23); recorded in doc/corners.md
 and open in the review table (X10).
+
+## F25 The bypass of PMOS alone did not conduct at PO's level
+The first bypass of the second output block was a PMOS switch, gate to VSS when closed.
+PO sits 0.3 to 0.9 V above VSS; at ss, -40 C, 1.14 V (PO 0.34 V) the switch's VSG
+stayed under its threshold and PF did not follow PO (hand runs on the first cut). Fix:
+transmission gates (NMOS on byd, PMOS on byg) with half-size dummies on PF's side.
+
+## F26 The pre-charge, left as a diode on PF, lifted PF by 140 mV
+The first pre-charge was a second diode on PF whose sink was switched off at the cut: the
+diode stayed on PF with no current and pulled it towards AVDD - |VT| (hand run at tt).
+Fix: the pre-charge diode is cut from PO with its gate (below, F28) and pulled off.
+
+## F27 The pre-charge sink sank a third short, then half
+Written as w=16u ng=4 for four 16u fingers, the sink had two thirds of XND's density
+(the kit's w is the total width, ng only the fingers); at L 1.33u for the same W/L it
+sank half of its share, since XND's L 24u sets its threshold. Fix: the sink at XND's
+length and W/L; kept at a quarter of XND's area after F35.
+
+## F28 Cutting the pre-charge at its drains dipped IOUT by 15 %
+Opening the sink's drain let its 1000 um2 channel leave saturation, and its channel charge
+came from nd: IOUT fell by 15 % at tt and took 1.5 us to recover, which set the start at
+9.9 us (signoff sim startup, tt). Fix: the sink's and the diode's gates are switched
+(small switches from nd and PO, pull-downs and pull-ups on the far side), so only those
+switches' charge moves; tt 4.4 us at the same commit.
+
+## F29 Leakage into PF set a drop across the sections
+With the pull-ups and the pre-charge on PF, the off switches' leakage into PF (nA at ff,
+125 C) crossed the sections' resistance: PF settled 4.5 mV above PO after the opening at
+ff_hot (hand run). Fix: pull-ups and pre-charge on PO, whose diode takes the same leakage
+with microvolts; PF follows PO through the closed bypass.
+
+## F30 The thick-oxide PO put line_reg at 1.9 %
+XNC's VDS is PO, which follows AVDD one to one. At 24u/24u (W/L 1, for the room that the
+thick-oxide PO leaves, Z5) its output conductance moved IOUT by 1.89 % from 1.14 to 1.32 V
+at ss_cold, against 0.23 % on the first design (signoff sim linereg). Fix: XND and XNC at
+W/L 1/4 and L 96u: 1.27 % worst (ss_hot), 0.08 % at ss_cold; L 48u gave 1.57 % at ss_hot.
+XNC keeps 97 mV over VDSsat at ss_cold (signoff sim margins --schematic).
+
+## F31 VCP carried PG's ripple into the copies' VSD
+With PF filtered, the cascode gate VCP (a chain from PG) still missed AVDD's ripple by -7
+dB at ss_cold and -18 dB at tt; the copies' VSD carried it, and the rejection at 1 MHz
+read 15.2 dB at ss_cold (signoff sim psrr). Fix: VCP and VBG low-passed onto 40x40 um MIM
+to AVDD through long NMOS, bypassed with PF's sections: -40 dB, 18.4 dB at ss_cold.
+
+## F32 NMOS sections gave a 9.4 us time constant hot
+The sections as NMOS alone (gate on AVDD) lose their drive where PO sits high: the
+filter's time constant read 8.6 us at ss_hot and 9.4 us at ff_hot against 1.4 us at
+ss_cold (psrr's filter_tau_us), too slow for the decks' windows. Fix: a PMOS with its gate
+on VSS beside each NMOS, which conducts where the NMOS does not: 5.6 us at ss_hot, 1.1 us
+at ff_hot.
+
+## F33 The timer's inverters leaked 40 nA in power-down
+Six thin-oxide inverters at L 0.13u and the pre-charge's 2u cut put pd_current at 182.9 nA
+at ff_hot, against 171.2 nA on the first design (signoff sim pd); at L 0.5u they leaked
+more (250.7 nA: the kit's long thin devices leak more off). Fix: the four inverters after
+the trips in thick oxide, the first stages narrower, the cut 1u wide: 149.1 nA.
+
+## F34 The re-mirror's gate load slowed the start at ss_hot
+With the pre-charge sink at XND's full size on nd (three 2304 um2 gates), nd slewed at
+I/2 into about 50 pF and the start took 13.0 us at ss_hot, 1u ramp (signoff sim
+startup), against 12.17 us on the first design. Fix: the sink at a quarter of XND's area
+and the same W/L: 12.07 us; it sinks about 5 % short at ss_cold until the cut (8.8 us
+there, within the band by then).
+
+## F35 ngspice lost its timestep when the timer tripped at ff, -40 C
+At ff, -40 C, 1.14 V, iout stopped at 16.4 us with "timestep too small" in the core's
+npn13G2 as the timer's first stage switched in about 1 ns. Fix: 4x4 um MIM on its output
+(ya), which slows the edge to tens of ns; the run completes.
+
+## F36 The start-up's kick let go at a sixth of the final current at ss_hot
+The thin-oxide sink (four 0.15u/15u, gate at AVDD) halves from -40 to 125 C: MS overtook
+it at 16 % of the final current at ss_hot (31 % at ss_cold), and after a dip to 0.6 V the
+kick never fired. Fix: one thick-oxide 0.3u/10u sink, which has less overdrive and falls
+less hot: 0.28 at ss_hot, 0.71 at most (ff, -40 C, 1.32 V, a DC deck). Worst dip 20.2 to
+16.9 us, worst ramp 17.4 to 16.5 us (signoff sim startup and dip, locked corners). A
+doubled thin sink gave 15.4 us at ss_hot but held the kick on at ff_cold_hi (ratio 0.99);
+0.5 pF for C_S overshot to 1.65 to 1.73.
+
+## F37 After the kick, ss_hot still takes 14 to 17 us
+The loop's own climb sets it: the amplifier's I/16 tail slews about 10 pF on PG, and the
+loop then settles with a time constant near 4.4 us at ss_hot (waveforms of a copy of the
+startup deck). A threshold in the start-up cannot rise further: its ratio to the final
+current spreads 2.5 times over the corners. Not fixed: it needs a slew boost in the
+amplifier, outside the start-up; recorded in doc/corners.md against X10's 12 us.
+
+## F38 The model bench after the second dowref_out
+Three slips met while fitting the bypass and the filter:
+- The two-pole fit of (AVDD - PF) / (AVDD - PO) on its magnitude down to -30 dB missed by
+  19 % rms at tt: above the poles PF's capacitance to VSS leaves a floor near -30 dB.
+  Fix: complex fit with a feedthrough term, down to -20 dB (0.2 to 0.6 % rms).
+- The filter's operating point (dowref_out alone, PG held) fell back to a pseudo-transient
+  at reltol 1e-4, which left the timer half charged: byd high at ss_cold, no figure.
+  Fix: guesses from the run's end, reltol 1e-3 and 1 Tohm, as the psrr deck (F12); PO and
+  PF checked within 5 mV of the run's end.
+- Fault C2's patch still named the first dowref_out's XPO (60u/4u thin) and no longer
+  applied, so the fault could not run. Fix: the patch on the thick 120u/2u, 132u; caught
+  at ss_hot (model_match 12.65 %); at tt the patched circuit's restart run stopped with
+  timestep too small, which gives no value and fails the row as well.
+Open: model_match stays 2.46 % at ss_hot (design target 1.5 %): 20 us after a restart
+IOUT still creeps (9.17 uA against 9.31 settled) while the model's start shape, fitted
+on PG, has settled.
