@@ -66,6 +66,8 @@ XS2   nng   bya  nd  VSS sg13_lv_nmos w=0.5u l=0.13u
 XNGD  nng   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * cut in PD; 1u, since 2u leaked 12 nA at ff, 125 C
 XNPD  ppd   PDB  pp  VSS sg13_lv_nmos w=1u l=0.13u
+* holds ppd once cut: left floating it stopped a model bench run (F35)
+XPPD  ppd   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * timer: I/80 from PG into C_T, reset in PD, in FS and while the start-up kicks
 XTI   tm    PG   VDD VDD sg13_lv_pmos w=0.5u l=16u

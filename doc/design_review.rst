@@ -4,12 +4,13 @@ Design review table
 Every finding of the four reviews, with the test or run that shows it and its status:
 the review of the plan (R1 to R9), the second review of the plan (cases 1 to 3), the
 review of the first cut (V1 to V7), the review of the plan for the drawn core (W1 to W5)
-and the review of the built specification (X1 to X11). "CI run" in rows R to W is the
+the review of the built specification (X1 to X11) and the review of the plan for the
+second output design (Y1 to Y3, Z1 to Z5). "CI run" in rows R to W is the
 clean-clone run of ``.ci/run`` of commit 603d26a (``signoff run`` on signoff/dowref.toml
 at tt, ss_cold, ss_hot and ff_hot with dowref_core extracted, and on
 signoff/dowref_core.toml); "new CI run" in rows X is the clean-clone run that the README
 quotes now, commit eb96c27, 14 min 27 s, both configurations SIGNOFF PASS. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
-doc/mc.md with their runs. Failure notes F1 to F24 are in doc/failures.md. Status:
+doc/mc.md with their runs. Failure notes F1 to F38 are in doc/failures.md. Status:
 closed (the named run shows it), partly, open (listed in signoff/pending), recorded (a
 design target, not a row, with its figures).
 
@@ -215,6 +216,58 @@ design target, not a row, with its figures).
        --samples 50 at ss_hot, the command that ``make mc`` runs, with the deck of commit
        7bb27d1 and its design); doc/mc.md was last written at b7232af
        and ``make mc`` was not rerun since
+   * - Y1
+     - A 'tool:' row that did not hold
+     - the pending list and ``make test``; doc/failures.md F22
+     - closed (commit 20561c0): the row, tests/check_run_logs.py, its cases and its make
+       step removed; F22 records that signoff voids a run that prints an ngspice error
+   * - Y2
+     - The start is slow at the hot corners, and slowest after dips
+     - startup at ramps of 1 to 100 us and dips to 0.3, 0.5 and 0.6 V at the locked corners
+     - partly (F36, F37): the start-up's sink in thick oxide; on the first output block
+       the worst ramp went from 17.4 to 16.5 us and the worst dip from 20.2 to 16.9 us
+       (signoff sim startup and dip on 2222f3f with the new sink), 12 us still missed at
+       ss_hot and ff_hot for 3 and 10 us ramps and dips to 0.5 and 0.6 V. The row's 1 us
+       ramp on the second design: 12.07 us worst (ss_hot, signoff sim startup). ``make
+       corners`` was not rerun on the second design
+   * - Y3
+     - The mismatch record is three output blocks old
+     - ``make mc`` with the test copy at tt and ff_hot
+     - open: ``make mc`` was not rerun; the CI run's mismatch rows (30 samples at tt) are
+       the only mismatch figures of the second design
+   * - Z1
+     - A well on the cascode's source removes nothing
+     - the floor with 1 nF on the filtered gates (doc/attempts/psrr_1meg_floor_table.md)
+     - closed: wells on AVDD; 24u/0.35u kept (43.1 dB floor at ss_cold with PO held at
+       -110 dB, 70 % of the budget); 9u/0.13u and 41.6u/0.13u read lower (the VSD path)
+       and leave the cascode 5 to 8 mV over VDSsat at ss_hot
+   * - Z2
+     - Above its pole the filtered gate is a capacitive divider
+     - psrr prints PF's ripple against AVDD (vsg_pf_1meg_db) at every corner
+     - closed as a measurement: -54.3 dB at ss_cold with 12 pF of MIM to AVDD and
+       thick-oxide capacitors, every capacitor AVDD-referred, PF's 15 fF of wiring kept to
+       VSS; the row's limit from it in doc/attempts/psrr_1meg.md (Second design)
+   * - Z3
+     - The bypass removes the resistance, not the capacitance
+     - startup and top at the four corners
+     - closed: pre-charge at twice PO's current while the bypass is closed (F26 to F28,
+       F34); FS/FSB into dowref_out, PO pulled to AVDD in PD and FS (PF with it through
+       the closed bypass); top 0 mode errors at the four corners, IOUT 0.15 to 8.1 nA in
+       mode 11 (signoff sim top on 57e8c8e)
+   * - Z4
+     - The filter holds the error that the bypass leaves
+     - iout, linereg, tcopy and psrr print bypass_open_us and give no figure when the
+       windows start less than five time constants after it; psrr with a bypass that never
+       opens (tests/cases/psrr_closed.sp)
+     - closed: openings 14.3 to 19.2 us (1 us ramp) and up to 33.4 us (10 us ramp); the
+       filter's time constant 5.6 us at worst (ss_hot); windows moved to 60 us (psrr) and
+       70 us (iout, linereg, tcopy); the model's window and poles fitted from a
+       dowref_out run (F38)
+   * - Z5
+     - Thick-oxide copies leave no room for XNC
+     - margins at ss_cold, 1.14 V; line_reg
+     - closed (F30): XND and XNC at W/L 1/4, L 96u; XNC 97 mV over VDSsat at ss_cold;
+       line_reg 1.27 % worst (ss_hot) against 1.36 % on the first design
 
 Checked and not adopted in the review of the plan: mismatch at every corner. The
 specification names typical; ``make mc`` records the samples at every locked corner

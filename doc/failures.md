@@ -337,7 +337,10 @@ there, within the band by then).
 ## F35 ngspice lost its timestep when the timer tripped at ff, -40 C
 At ff, -40 C, 1.14 V, iout stopped at 16.4 us with "timestep too small" in the core's
 npn13G2 as the timer's first stage switched in about 1 ns. Fix: 4x4 um MIM on its output
-(ya), which slows the edge to tens of ns; the run completes.
+(ya), which slows the edge to tens of ns; the run completes. The same stop came back at
+ss, 0 C in the model bench's check run at 12 us: after the cut the pre-charge's drain ppd
+floated between two off devices. Fix: ppd pulled to VSS once cut (XPPD); that run then
+completes (its deck rerun by hand with and without XPPD).
 
 ## F36 The start-up's kick let go at a sixth of the final current at ss_hot
 The thin-oxide sink (four 0.15u/15u, gate at AVDD) halves from -40 to 125 C: MS overtook
