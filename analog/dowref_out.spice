@@ -26,17 +26,18 @@ XMCT  XT    PF   VDD VDD sg13_hv_pmos w=240u l=2u ng=24
 * AVDD well with its gate on VSS (VSG = PO). PO sits low at ss, -40 C, where the NMOS
 * conducts, and high when hot, where the PMOS does: NMOS alone gave a time constant of
 * 9.4 us at ff, 125 C. Their junctions to VSS are under 1 fF against PF's 15 fF of wiring
-XR1   po    VDD  p1  VSS sg13_lv_nmos w=0.15u l=2u
-XR1P  po    VSS  p1  VDD sg13_lv_pmos w=0.15u l=2u
-XR2   p1    VDD  PF  VSS sg13_lv_nmos w=0.15u l=0.5u
-XR2P  p1    VSS  PF  VDD sg13_lv_pmos w=0.15u l=0.5u
+XR1   po    VDD  p1  VSS sg13_lv_nmos w=0.15u l=1.4u
+XR1P  po    VSS  p1  VDD sg13_lv_pmos w=0.15u l=1.4u
+XR2   p1    VDD  PF  VSS sg13_lv_nmos w=0.15u l=0.35u
+XR2P  p1    VSS  PF  VDD sg13_lv_pmos w=0.15u l=0.35u
 * every capacitor on p1 and PF is AVDD-referred: thick-oxide PMOS in inversion, MIM with
 * its bottom plate on AVDD. Above the poles PF's ripple is C(PF to VSS) over C(PF):
-* 90x90 um of MIM (12 pF) for -54 dB at ss, -40 C; 60x60 um left -51 dB
+* 127x127 um of MIM (24 pF, over other devices when drawn) for -58 dB at ss, -40 C;
+* 90x90 um left -54 dB, 60x60 um -51 dB
 XC1   VDD   p1   VDD VDD sg13_hv_pmos w=10u l=10u ng=2
 XC2a  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
 XC2b  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
-XM2   PF    VDD  cap_cmim w=90u l=90u
+XM2   PF    VDD  cap_cmim w=127u l=127u
 
 * bypass across both sections while byd is high: transmission gates, since PO sits 0.3 to
 * 0.9 V above VSS, where neither device alone conducts at every corner; half-size

@@ -5,8 +5,8 @@
 * node voltages as guesses), 1 kHz to 10 MHz. rej_1meg_db is the lesser of the two at
 * 1 MHz, printed only if the two agree within 1 dB. AVDD ramps in 1 us: after a 10 us
 * ramp the ss_hot loop still crept at 60 us (doc/failures.md, F5). The settled windows
-* (60 to 80 us) start 30 us or more after the bypass opens: five of the filter's time
-* constants at ss_hot (5.6 us), the slowest corner; a later opening prints no figure
+* (60 to 80 us) start 35 us or more after the bypass opens: five of the filter's time
+* constants at ss_hot (6.7 us), the slowest corner; a later opening prints no figure
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
@@ -103,7 +103,7 @@ let dpct = $drift_s * 100
 echo "iout_ua = $&iout_ua"
 echo "drift_pct = $&dpct"
 echo "bypass_open_us = $topen_s"
-if ($i0_s < 1e-6) or ($drift_s > 0.002) or ($byd_s > 0.5) or ($topen_s > 30)
+if ($i0_s < 1e-6) or ($drift_s > 0.002) or ($byd_s > 0.5) or ($topen_s > 25)
   echo "loop dead, bypass opened late or never, or not settled before the ripple: iout = $&iout_ua uA, drift $&dpct % over 10 us (no figure)"
 else
   let rt = 20 * log10(($v1_s / vdd_v) / ($i1_s * 1e-9 / $i0_s))
