@@ -16,28 +16,28 @@ XNC   pk    nd   VSS VSS sg13_lv_nmos w=24u l=96u ng=2
 XNPS  po    PDB  pk  VSS sg13_lv_nmos w=2u l=0.13u
 * PO diode at I/2, half of a copy. Thick oxide: no gate current through the filter's
 * sections (a thin copy draws 1 nA at ff, 125 C)
-XPO   po    po   VDD VDD sg13_hv_pmos w=120u l=2u ng=12
-* copies W/L 120, 480 um2 each for the test copy's matching (thick oxide mismatches twice
-* as much as thin)
-XMCO  XO    PF   VDD VDD sg13_hv_pmos w=240u l=2u ng=24
-XMCT  XT    PF   VDD VDD sg13_hv_pmos w=240u l=2u ng=24
+XPO   po    po   VDD VDD sg13_hv_pmos w=240u l=4u ng=24
+* copies W/L 120, 1920 um2 each for the test copy's matching: at 480 um2 the thick oxide
+* put ATEST 1.24 % off IOUT in one of 30 samples at tt (0.60 % at 1920 um2)
+XMCO  XO    PF   VDD VDD sg13_hv_pmos w=480u l=4u ng=48
+XMCT  XT    PF   VDD VDD sg13_hv_pmos w=480u l=4u ng=48
 
 * the two sections: an NMOS with its gate on AVDD (VGS = AVDD - PO) beside a PMOS in its
 * AVDD well with its gate on VSS (VSG = PO). PO sits low at ss, -40 C, where the NMOS
 * conducts, and high when hot, where the PMOS does: NMOS alone gave a time constant of
 * 9.4 us at ff, 125 C. Their junctions to VSS are under 1 fF against PF's 15 fF of wiring
-XR1   po    VDD  p1  VSS sg13_lv_nmos w=0.15u l=1.4u
-XR1P  po    VSS  p1  VDD sg13_lv_pmos w=0.15u l=1.4u
-XR2   p1    VDD  PF  VSS sg13_lv_nmos w=0.15u l=0.35u
-XR2P  p1    VSS  PF  VDD sg13_lv_pmos w=0.15u l=0.35u
+XR1   po    VDD  p1  VSS sg13_lv_nmos w=0.15u l=2u
+XR1P  po    VSS  p1  VDD sg13_lv_pmos w=0.15u l=2u
+XR2   p1    VDD  PF  VSS sg13_lv_nmos w=0.15u l=0.5u
+XR2P  p1    VSS  PF  VDD sg13_lv_pmos w=0.15u l=0.5u
 * every capacitor on p1 and PF is AVDD-referred: thick-oxide PMOS in inversion, MIM with
 * its bottom plate on AVDD. Above the poles PF's ripple is C(PF to VSS) over C(PF):
-* 127x127 um of MIM (24 pF, over other devices when drawn) for -58 dB at ss, -40 C;
-* 90x90 um left -54 dB, 60x60 um -51 dB
+* 90x90 um of MIM (12 pF, over other devices when drawn) beside the copies' gates for
+* -57 dB at ss, -40 C; 127x127 um more held the start at ss, 125 C over its margin
 XC1   VDD   p1   VDD VDD sg13_hv_pmos w=10u l=10u ng=2
 XC2a  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
 XC2b  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
-XM2   PF    VDD  cap_cmim w=127u l=127u
+XM2   PF    VDD  cap_cmim w=90u l=90u
 
 * bypass across both sections while byd is high: transmission gates, since PO sits 0.3 to
 * 0.9 V above VSS, where neither device alone conducts at every corner; half-size
@@ -53,7 +53,7 @@ XD2P  PF    byd  PF  VDD sg13_lv_pmos w=0.5u l=0.13u
 * takes an off switch's leakage with microvolts: the same leakage into PF sets a drop
 * across the sections (4.5 mV at ff, 125 C). Cut at both gates through small switches:
 * cutting the drains moved the large devices' channel charge onto nd and PO (IOUT -15 %)
-XPP   ppd   ppg  VDD VDD sg13_hv_pmos w=120u l=2u ng=12
+XPP   ppd   ppg  VDD VDD sg13_hv_pmos w=240u l=4u ng=24
 XS1N  ppg   bya  po  VSS sg13_lv_nmos w=0.5u l=0.13u
 XS1P  ppg   byab po  VDD sg13_lv_pmos w=0.5u l=0.13u
 XPGU  ppg   bya  VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -22,8 +22,8 @@ X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 save i(Vio) v(x1.xout.byd)
 tran 20n 150u uic
 * the bypass opens when byd falls: the last instant with byd high (the run's end if it
-* never fell); the windows start 40 us after it or later: 34 us are five of the filter's
-* time constants at ss_hot (6.7 us), the slowest corner
+* never fell); the windows start 40 us after it or later: 38 us are five of the filter's
+* time constants at ss_hot (7.6 us), the slowest corner
 let topen_us = vecmax(time * (v(x1.xout.byd) gt 0.5)) * 1e6
 echo "bypass_open_us = $&topen_us"
 meas tran ilo avg i(Vio) from=80u to=90u

@@ -26,7 +26,7 @@ FIT_SUPPLIES = (1.14, 1.32)              # V, at 27 C
 CHECK_TEMPS = (0.0, 85.0)
 CHECK_SUPPLIES = (1.26, 1.14, 1.32)
 # IOUT over the probe unit's current as drawn in dowref_out: the half unit XMH, the
-# NMOS re-mirror 1:1, and PO (120u/2u) to the IOUT copy (240u/2u)
+# NMOS re-mirror 1:1, and PO (240u/4u) to the IOUT copy (480u/4u)
 OUT_RATIO = 0.5 * 1.0 * 2.0
 TRAMP = 1e-6                             # s, AVDD ramp at every start
 SETTLE_BAND = 0.05

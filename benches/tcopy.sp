@@ -23,8 +23,8 @@ X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 save i(Vio) i(Vat) @n.x1.xout.xmco.nsg13_hv_pmos[vds] @n.x1.xout.xmco.nsg13_hv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmct.nsg13_hv_pmos[vds] @n.x1.xout.xmct.nsg13_hv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] @n.x1.xout.xmsw.nsg13_lv_pmos[vds] v(x1.xout.byd)
 tran 20n 130u uic
 * the bypass opens when byd falls: the last instant with byd high (the run's end if it
-* never fell); the windows start 40 us after it or later: 34 us are five of the filter's
-* time constants at ss_hot (6.7 us), the slowest corner
+* never fell); the windows start 40 us after it or later: 38 us are five of the filter's
+* time constants at ss_hot (7.6 us), the slowest corner
 let topen_us = vecmax(time * (v(x1.xout.byd) gt 0.5)) * 1e6
 echo "bypass_open_us = $&topen_us"
 meas tran io avg i(Vio) from=80u to=90u

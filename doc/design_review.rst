@@ -253,7 +253,13 @@ design target, not a row, with its figures).
      - closed: pre-charge at twice PO's current while the bypass is closed (F26 to F28,
        F34); FS/FSB into dowref_out, PO pulled to AVDD in PD and FS (PF with it through
        the closed bypass); top 0 mode errors at the four corners, IOUT 0.15 to 8.1 nA in
-       mode 11 (signoff sim top on 57e8c8e)
+       mode 11 (signoff sim top on 57e8c8e). Edge cases, hand runs of the startup deck on
+       a6c1915 with DVDD up, at the four corners: PD raised at 5 us, while the bypass is
+       closed, and released at 10 us, before it opens: IOUT 0 to 4.8 nA in PD, within 5 %
+       5.95 (tt) to 15.0 us (ss_hot) after the release, the bypass reopened 13.5 to 19.6 us
+       after it; mode 11 (FS and TSEL) held 100 us and released to 10: IOUT and ATEST 8.8
+       nA at most while 11 stands, IOUT within 5 % 7.4 to 15.9 us after the release, 20 us
+       after it within 1.3 % of normal mode and ATEST within 0.12 % of IOUT
    * - Z4
      - The filter holds the error that the bypass leaves
      - iout, linereg, tcopy and psrr print bypass_open_us and give no figure when the

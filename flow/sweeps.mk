@@ -60,6 +60,9 @@ mc: build
 	  echo "== iout, 100 samples at $$c"; \
 	  $(SIGNOFF) sim signoff/dowref.toml iout --corner $$c --samples 100 --out build/mc/iout_$$c > build/mc/iout_$$c.log 2>&1 || true; \
 	done
+	@echo "== tcopy (the test copy against IOUT), 100 samples at tt and 50 at ff_hot"
+	@$(SIGNOFF) sim signoff/dowref.toml tcopy --corner tt --samples 100 --out build/mc/tcopy_tt > build/mc/tcopy_tt.log 2>&1 || true
+	@$(SIGNOFF) sim signoff/dowref.toml tcopy --corner ff_hot --samples 50 --out build/mc/tcopy_ff_hot > build/mc/tcopy_ff_hot.log 2>&1 || true
 	@echo "== startup (1 us ramp) and loop, 50 samples at ss_hot"
 	@$(SIGNOFF) sim signoff/dowref.toml startup --corner ss_hot --at tramp=1u --samples 50 --out build/mc/startup > build/mc/startup.log 2>&1 || true
 	@$(SIGNOFF) sim signoff/dowref.toml loop --corner ss_hot --samples 50 --out build/mc/loop > build/mc/loop.log 2>&1 || true
@@ -76,6 +79,7 @@ mc: build
 	   echo "Run: make mc at commit `git rev-parse --short HEAD`, `date -u +%F`."; echo; \
 	   echo "Fixed-seed samples of the kit's mismatch models; the core extracted except in the split by block."; echo; \
 	   $(PYTHON) flow/summary.py mc iout_ua=build/mc/iout_tt iout_ua=build/mc/iout_ss_cold iout_ua=build/mc/iout_ss_hot iout_ua=build/mc/iout_ff_hot \
+	     err_pct=build/mc/tcopy_tt err_pct=build/mc/tcopy_ff_hot \
 	     tsettle_us=build/mc/startup peak_over_final=build/mc/startup pm_deg=build/mc/loop \
 	     $(foreach b,$(BLOCKS),ifinal_ua=build/mc/split_$(b)); } > doc/mc.md
 	@echo "doc/mc.md written"

@@ -30,11 +30,13 @@ rows on the kit's DRC deck.
         │                 │                  │                  │              │
   dowref_start       dowref_amp         dowref_core (drawn) dowref_out     dowref_ctl ── DVDD
   PMOS sense copy    5T, NMOS pair      Q1 (16 npn13G2)     half unit ─▶   level shifters
-  against a long     D1 against VB2,    Q2 (128 npn13G2)    NMOS 1:1 ─▶    DVDD to AVDD,
-  NMOS sink; NOR  ─▶ drives PG;      ─▶ M1 (2 units), M2 ─▶ PO (W/L 30) ─▶ DVDD sense
-  kick on PG         tail from its      (4 units), PMOS     cascoded       (normal mode
-        ▲            own PG copy        mirror M3..M7 on    copies: IOUT,  while DVDD is
-        │                               PG; C_PG PG to D1   ATEST in 10/11 low)
+  against a thick-   D1 against VB2,    Q2 (128 npn13G2)    NMOS 1:1 ─▶    DVDD to AVDD,
+  oxide sink; NOR ─▶ drives PG;      ─▶ M1 (2 units), M2 ─▶ PO ─▶ filter  ─▶ DVDD sense
+  kick on PG         tail from its      (4 units), PMOS     PF, bypassed   (normal mode
+        ▲            own PG copy        mirror M3..M7 on    by a timer;    while DVDD is
+        │                               PG; C_PG PG to D1   cascoded       low)
+        │                                                   copies: IOUT,
+        │                                                   ATEST in 10/11
         │                                   │ NT NR VB2 VE      ▲              ▲ pd tsel fs
         │                 dowref_bias: M8 (replica of M2), M9:M10 = 1:2, VE switch
         └──────── PD/PDB, FS/FSB, TEN/TENB (AVDD level) from dowref_ctl ───┘
@@ -47,8 +49,8 @@ rows on the kit's DRC deck.
 | analog/dowref_core.spice | the npn13G2 array (3x3 cells of sixteen, Q1 the middle cell), the NMOS pair M1/M2, the PMOS mirror M3 to M7, C_PG |
 | analog/dowref_bias.spice | M8 (replica of M2), the tail mirror M9:M10, the power-down and forced-start switches, the emitter switch VE |
 | analog/dowref_amp.spice | the five-transistor error amplifier that holds V(D1) = V(VB2), and its tail bias |
-| analog/dowref_start.spice | the start-up: sense copy, long NMOS sink, NOR, kick |
-| analog/dowref_out.spice | the re-mirror onto PO, the cascoded IOUT and ATEST copies, their cascode bias chains, ATEST's switch and the steering of its copy to VSS while the route is off |
+| analog/dowref_start.spice | the start-up: sense copy, thick-oxide sink, NOR, kick |
+| analog/dowref_out.spice | the re-mirror onto PO, the copies' gate PF filtered from PO through two sections with a timed bypass and a pre-charge, the cascoded IOUT and ATEST copies (thick oxide), their low-passed cascode bias chains, ATEST's switch and the steering of its copy to VSS while the route is off |
 | analog/dowref_ctl.spice | level shifters and the DVDD sense |
 | analog/dowref.spice, analog/dowref_wires.spice | the analog top that wires the six cells; the estimated wiring outside the drawn core |
 | layout/dowref_core.py | the drawn core (klayout.db, the kit's npn13G2 cell and PCells) |

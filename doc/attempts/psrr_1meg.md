@@ -183,3 +183,108 @@ core whose PG follows AVDD (the mirror's gate capacitance to AVDD already follow
 from PG to D1, drags PG with D1, which moves 1.2 times AVDD; a capacitor from PG to AVDD
 alone made the loop ring, F2). Each changes the core or the pins, beyond what this row's
 three attempts were to try.
+
+## Second design
+
+The output block redrawn to remove the first design's three limits instead of trading
+against them (architecture, "Supply rejection", second design; review findings Y1 to Y3
+and Z1 to Z5). Common to its three attempts: the copies XMCO and XMCT and the diode XPO
+in thick oxide (no gate current through the filter, X5); XND and XNC at W/L 1/4 and L 96u
+for the room that the thick-oxide PO leaves (Z5, F30); the copies' gate PF a two-section
+low-pass copy of PO, every capacitor on it AVDD-referred (MIM with its bottom plate on
+AVDD, thick-oxide MOS capacitors; Z2); a bypass across the sections, closed from every
+start and restart and opened by a timer charged from a copy of the bias current, with a
+pre-charge at twice PO's current while it is closed (Z3, Z4); FS/FSB into dowref_out; VCP
+and VBG low-passed onto MIM to AVDD (F31); cascodes 24u/0.35u with their wells on AVDD
+(Z1); the start-up's sink in thick oxide (Y2, F36).
+
+### The floors, measured before sizing (Z1)
+
+doc/attempts/psrr_1meg_floor_table.md holds the runs (set-up patch
+doc/attempts/psrr_1meg_floor.patch, on commit 2222f3f: ideal 1 nF capacitors to AVDD on
+the copies' gate and both cascode gates). Two findings change the plan's split: 1 nF on
+PO still left PO at -69.7 dB of AVDD at ss_cold, so the floors below hold PO at -110 dB
+(100 nF); and at L 0.13u the cascode's low gain lets XO follow AVDD only within -26 to
+-28 dB, so the copies' VSD path, not the drain's capacitance, sets the figure there.
+
+| cascode (W/L) | floor at ss_cold, PO held | drain and VSD paths' share of 8.8·10⁻³ /V | cascode over VDSsat, ss_hot |
+|---|---|---|---|
+| 160u/0.5u (320, the first design) | 23.85 dB | 642 % | 58.2 mV |
+| 112u/0.35u (320) | 27.2 dB | 436 % | 52.8 mV |
+| 41.6u/0.13u (320) | 34.6 dB | 186 % | 8.3 mV |
+| 24u/0.35u (69), kept | 43.1 dB (43.1 to 44.5 at the four corners) | 70 % | 46.6 mV (51.9 with XMBR at 1.8u) |
+| 9u/0.13u (69) | 40.1 dB | 99 % | 5.0 mV |
+
+Shares as the plan splits the budget (40 dB at ss_cold, 1.14 V: dIOUT/IOUT at most
+8.8·10⁻³ per volt of ripple, paths added in magnitude): the plan gave the drain path 40 %,
+the gate path 35 %, the VSD path 25 %. Measured, drain and VSD together take 70 % with
+the best cascode, which leaves the gate path 30 %: the copies' VSG within about -78 dB
+of AVDD's ripple at ss_cold (gm/I near 20 /V).
+
+### Three attempts
+
+Each attempt was run through every bench that a row reads at the four locked corners
+(`signoff sim signoff/dowref.toml iout linereg startup iq pd tcopy psrr loop top
+--samples 0 -D analog=COPY`, core extracted, 2026-12-25; margins with --schematic; model
+where named), COPY being analog/ with the attempt. The mismatch rows (30 samples at tt)
+were run for the kept design only, in the clean-clone CI run that the README quotes.
+
+1. PF's sections as NMOS alone (gate on AVDD, 4u and 1u), 60x60 um MIM (5.4 pF) with 2 pF
+   of thick-oxide capacitor on PF; the pre-charge's sink at half XND's length and twice
+   its W/L; thin-oxide timer inverters (doc/attempts/psrr_1meg_b1.patch, on the kept
+   design).
+2. A PMOS (gate on VSS) beside each NMOS section, which conducts where PO sits high (F32),
+   90x90 um MIM (12 pF), sections 2u and 0.5u; the sink at XND's W/L and a quarter of its
+   area (F34); thick-oxide inverters (F33) (doc/attempts/psrr_1meg_b2.patch).
+3. Attempt 2 with 127x127 um MIM (24 pF, over other devices when drawn) and sections at
+   1.4u and 0.35u: kept, analog/dowref_out.spice at commit a6c1915.
+
+| | tt | ss_cold | ss_hot | ff_hot | worst | PF against AVDD, ss_cold | filter's time constant, ss_hot |
+|---|---|---|---|---|---|---|---|
+| first design (a22351e) | 7.13 | 5.60 | 12.77 | 14.15 | 5.60 | (PO -34.2 dB) | |
+| attempt 1 | 25.54 | 23.57 | 28.03 | 25.96 | 23.57 | -50.8 dB | 8.65 us (9.41 ff_hot) |
+| attempt 2 | 30.05 | 27.58 | 32.84 | 30.94 | 27.58 | -54.3 dB | 5.65 us |
+| attempt 3, kept | 35.32 | 32.16 | 37.61 | 36.18 | 32.16 | -58.3 dB | 6.70 us |
+
+(rej_1meg_db, transient and AC within 0.04 dB in every run; the filter's time constant is
+psrr's filter_tau_us, 1/(2π f) at the -3 dB point of (AVDD - PF)/(AVDD - PO).) At 1 kHz
+the second design reads 32.3 dB at tt and 17.1 dB at ss_cold (35.4 and 19.0 on the first
+design); the least from 1 kHz to 10 MHz 7.1 dB (ss_cold, 112 kHz; 0.19 dB on the first);
+the loss at 1 kHz is not measured apart.
+
+### Cost on every row
+
+| row (limit) | first design | attempt 1 | attempt 2 | attempt 3, kept |
+|---|---|---|---|---|
+| iout_range (6.5 to 14 uA) | 8.99 to 10.94 | 9.11 to 10.98 | 9.11 to 10.98 | 9.11 to 10.98 |
+| line_reg (2 %) | 1.36 (ss_hot) | 1.25 (ss_hot) | 1.27 (ss_hot) | 1.27 (ss_hot) |
+| startup, 1 us ramp (20 us): tt / ss_cold / ss_hot / ff_hot | 4.42 / 1.46 / 11.80 / 12.17 | 7.39 / 11.15 / 11.88 / 7.52 | 6.44 / 8.79 / 12.07 / 7.18 | 6.70 / 8.96 / 12.77 / 7.40 |
+| iq (90 uA) | 79.35 | 79.47 | 79.47 | 79.47 |
+| pd_current (200 nA; 180 nA the design's own bound) | 171.2 | **184.3** | 149.1 | 149.1 |
+| test_copy (3 %) | 0.19 | 0.17 | 0.17 | 0.17 |
+| top_function (0), IOUT at the load of route (1 %) | 0; 0.21 to 0.59 % | 0; 0.016 to 0.035 % | 0; 0.008 to 0.019 % | 0; 0.005 to 0.011 % |
+| loop_pm (45 deg) | 64.8 | 64.8 | 64.8 | 64.8 |
+| model_match (3 %) | 2.68 (ss_hot) | not run | 2.46 (ss_hot) | the CI run |
+| bypass opens (1 us ramp), tt / ss_hot | | 14.9 / 20.1 us | 14.3 / 19.2 us | 14.3 / 19.2 us |
+
+Runs: attempt 1 and 3 as above; attempt 2's figures from signoff sim iout, linereg,
+tcopy, iq, pd, loop, psrr and top on commit 57e8c8e (before the capacitor on ya and the
+hold on ppd), startup on the same design with the quarter-area sink, model with both.
+
+Attempt 1 raises the worst corner by 18.0 dB and takes pd_current's margin from 28.8 to
+15.7 nA: not kept. Attempts 2 and 3 raise it by 22.0 and 26.6 dB with every binding row
+met and no margin shrunk by more than a tenth (the start's, 7.83 us on the first design,
+becomes 7.93 and 7.23 us); attempt 3, the higher, is kept.
+
+### Why the row stays out of reach
+
+Above the filter's poles PF is a capacitive divider (Z2): its ripple against AVDD is its
+capacitance to nodes that do not follow AVDD over its whole capacitance. PF's wiring
+estimate alone is 15 fF to VSS (kept so, as the plan asks), and the measured ripple falls
+as the MIM grows: -50.8, -54.3 and -58.3 dB at ss_cold with 7, 14 and 26 pF or so on PF,
+close to 20·log of the ratio. The floors leave the gate path 30 % of the budget, about
+-78 dB at ss_cold, which asks about 120 pF on PF for the wiring alone: a MIM near 280 x
+280 um, 2.6 times the drawn core's box, with its time constant (and the decks' windows,
+the start's margin) growing with it. Shielding PF's route with AVDD, which the plan left
+to the drawing, would lower the 15 fF and is the one lever left inside this block; the
+drain and VSD paths' 70 % at the best cascode leave little room even then.
