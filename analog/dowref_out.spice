@@ -72,7 +72,9 @@ XPPD  ppd   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * timer: I/80 from PG into C_T, reset in PD, in FS and while the start-up kicks
 XTI   tm    PG   VDD VDD sg13_lv_pmos w=0.5u l=16u
-XCT   tm    VSS  cap_cmim w=45u l=45u
+* sized at ss, 125 C, where the loop settles slowest: at 45x45 um the bypass opened with
+* IOUT still 1.2 % from final there (0.02 % at tt)
+XCT   tm    VSS  cap_cmim w=57u l=57u
 XTRP  tm    PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRF  tm    FS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRK  tm    KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -17,29 +17,29 @@ Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .control
 save i(Vio) v(avdd) v(x1.nt) v(x1.d1) v(x1.vb2) v(x1.vb1) v(x1.pg) v(x1.nr) v(x1.xamp.cs) v(x1.xout.byd)
-tran 20n 90u uic
+tran 20n 115u uic
 * the bypass opens when byd falls: the last instant with byd high (the run's end if it
-* never fell); the windows start 40 us after it or later: 38 us are five of the filter's
-* time constants at ss_hot (7.6 us), the slowest corner
+* never fell); the windows start 40 us after it or later (it opens by about 50 us after
+* the 10 us ramp): 38 us are five of the filter's time constants at ss_hot (7.6 us)
 let topen_us = vecmax(time * (v(x1.xout.byd) gt 0.5)) * 1e6
 echo "bypass_open_us = $&topen_us"
-meas tran ia avg i(Vio) from=70u to=80u
-meas tran ib avg i(Vio) from=80u to=90u
+meas tran ia avg i(Vio) from=95u to=105u
+meas tran ib avg i(Vio) from=105u to=115u
 let drift = abs(ia - ib) / abs(ib)
-if (ib > 1e-6) and (drift < 0.002) and (topen_us < 40)
+if (ib > 1e-6) and (drift < 0.002) and (topen_us < 55)
   let iout_ua = ib * 1e6
   echo "iout_ua = $&iout_ua"
 else
   echo "loop dead or not settled: ib = $&ib, drift = $&drift (no figure)"
 end
-meas tran vnt avg v(x1.nt) from=80u to=90u
-meas tran vd1 avg v(x1.d1) from=80u to=90u
-meas tran vb2 avg v(x1.vb2) from=80u to=90u
-meas tran vb1 avg v(x1.vb1) from=80u to=90u
-meas tran vpg avg v(x1.pg) from=80u to=90u
-meas tran vnr avg v(x1.nr) from=80u to=90u
-meas tran vcs avg v(x1.xamp.cs) from=80u to=90u
-meas tran avdd avg v(avdd) from=80u to=90u
+meas tran vnt avg v(x1.nt) from=105u to=115u
+meas tran vd1 avg v(x1.d1) from=105u to=115u
+meas tran vb2 avg v(x1.vb2) from=105u to=115u
+meas tran vb1 avg v(x1.vb1) from=105u to=115u
+meas tran vpg avg v(x1.pg) from=105u to=115u
+meas tran vnr avg v(x1.nr) from=105u to=115u
+meas tran vcs avg v(x1.xamp.cs) from=105u to=115u
+meas tran avdd avg v(avdd) from=105u to=115u
 let vnt_mv = vnt * 1000
 let vb1_mv = vb1 * 1000
 let vd1_vb2_mv = (vd1 - vb2) * 1000

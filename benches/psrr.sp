@@ -1,11 +1,11 @@
 * dowref psrr: relative rejection of IOUT, (dVDD/VDD)/(dIout/Iout)
-* Transient: 10 mV at 1 MHz on AVDD from 85 us; the 1 MHz part of IOUT over 16 whole
-* periods (89 to 105 us), the drift removed by the line through the means of the two halves,
+* Transient: 10 mV at 1 MHz on AVDD from 95 us; the 1 MHz part of IOUT over 16 whole
+* periods (99 to 115 us), the drift removed by the line through the means of the two halves,
 * Hann-weighted. AC: ac 1 on AVDD at the operating point the transient reached (its last
 * node voltages as guesses), 1 kHz to 10 MHz. rej_1meg_db is the lesser of the two at
 * 1 MHz, printed only if the two agree within 1 dB. AVDD ramps in 1 us: after a 10 us
 * ramp the ss_hot loop still crept at 60 us (doc/failures.md, F5). The settled windows
-* (65 to 85 us) start 40 us or more after the bypass opens: five of the filter's time
+* (75 to 95 us) start 40 us or more after the bypass opens: five of the filter's time
 * constants at ss_hot (7.6 us), the slowest corner; a later opening prints no figure
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -13,7 +13,7 @@
 .include analog/dowref.spice
 .csparam vdd_v = {vdd}
 Va   avdd0  0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
-Vr   avdd avdd0 sin(0 10m 1meg 85u)
+Vr   avdd avdd0 sin(0 10m 1meg 95u)
 Vd   dvdd   0 dc {dvdd} pwl(0 0 1u {dvdd})
 Vpd  pd_in   0 0
 Vts  tsel_in 0 0
@@ -38,9 +38,9 @@ X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 save i(Vio) v(avdd) v(x1.pg) v(x1.d1) v(x1.vb1) v(x1.vb2) v(x1.nt) v(x1.nr) v(x1.ve)
 + v(x1.xout.po) v(x1.xout.nd) v(x1.xout.vcp) v(x1.xout.pf) v(x1.xout.p1) v(x1.xout.vbg)
 + v(x1.xout.tm) v(x1.xout.byd)
-tran 5n 105u 0 5n uic
-meas tran i0 avg i(Vio) from=75u to=85u
-meas tran i0b avg i(Vio) from=65u to=75u
+tran 5n 115u 0 5n uic
+meas tran i0 avg i(Vio) from=85u to=95u
+meas tran i0b avg i(Vio) from=75u to=85u
 let drift = abs(i0 - i0b) / abs(i0)
 let last = length(time) - 1
 set i0_s = "$&i0"
@@ -81,7 +81,7 @@ let g = v(x1.xout.byd)[last]
 set byd_s = "$&g"
 * 1 MHz part over 3200 points at 5 ns: 16 periods
 linearize i(Vio) v(avdd)
-let k0 = (89u - time[0]) / 5n
+let k0 = (99u - time[0]) / 5n
 let kk = vector(3200)
 let ts = time[k0, k0 + 3199]
 let w = 0.5 - 0.5 * cos(2 * pi * kk / 3200)
@@ -103,7 +103,7 @@ let dpct = $drift_s * 100
 echo "iout_ua = $&iout_ua"
 echo "drift_pct = $&dpct"
 echo "bypass_open_us = $topen_s"
-if ($i0_s < 1e-6) or ($drift_s > 0.002) or ($byd_s > 0.5) or ($topen_s > 25)
+if ($i0_s < 1e-6) or ($drift_s > 0.002) or ($byd_s > 0.5) or ($topen_s > 35)
   echo "loop dead, bypass opened late or never, or not settled before the ripple: iout = $&iout_ua uA, drift $&dpct % over 10 us (no figure)"
 else
   let rt = 20 * log10(($v1_s / vdd_v) / ($i1_s * 1e-9 / $i0_s))

@@ -1,8 +1,8 @@
 * dowref tcopy: the ATEST copy against IOUT, route mode (TSEL_D high), IOUT at
 * 0.55 V and ATEST at vatest (0.4 and 0.7 V by the row). A dead or moving loop
 * prints no figure. The saturation margins of both copies and cascodes are printed.
-* TSEL_D falls at 91 us: ATEST's current with the route off (atest_off_na) over 120 to
-* 130 us, printed only when it moved under 2 % (or 0.1 nA) since 110 to 120 us.
+* TSEL_D falls at 116 us: ATEST's current with the route off (atest_off_na) over 145 to
+* 155 us, printed only when it moved under 2 % (or 0.1 nA) since 135 to 145 us.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .include sg13g2_stdcell.spice
@@ -10,7 +10,7 @@
 Va   avdd   0 pwl(0 0 10u {vdd})
 Vd   dvdd   0 pwl(0 0 10u {dvdd})
 Vpd  pd_in   0 0
-Vts  tsel_in 0 pwl(0 0 10u {dvdd} 91u {dvdd} 91.1u 0)
+Vts  tsel_in 0 pwl(0 0 10u {dvdd} 116u {dvdd} 116.1u 0)
 Vfs  fs_in   0 0
 * PD_D, TSEL_D, FS_D from the kit's buffers on DVDD
 Xbpd pd_d   pd_in   dvdd 0 sg13g2_buf_1
@@ -21,17 +21,17 @@ Vat  atest  0 {vatest}
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .control
 save i(Vio) i(Vat) @n.x1.xout.xmco.nsg13_hv_pmos[vds] @n.x1.xout.xmco.nsg13_hv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmct.nsg13_hv_pmos[vds] @n.x1.xout.xmct.nsg13_hv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] @n.x1.xout.xmsw.nsg13_lv_pmos[vds] v(x1.xout.byd)
-tran 20n 130u uic
+tran 20n 155u uic
 * the bypass opens when byd falls: the last instant with byd high (the run's end if it
-* never fell); the windows start 40 us after it or later: 38 us are five of the filter's
-* time constants at ss_hot (7.6 us), the slowest corner
+* never fell); the windows start 40 us after it or later (it opens by about 50 us after
+* the 10 us ramp): 38 us are five of the filter's time constants at ss_hot (7.6 us)
 let topen_us = vecmax(time * (v(x1.xout.byd) gt 0.5)) * 1e6
 echo "bypass_open_us = $&topen_us"
-meas tran io avg i(Vio) from=80u to=90u
-meas tran io0 avg i(Vio) from=70u to=80u
-meas tran iat avg i(Vat) from=80u to=90u
+meas tran io avg i(Vio) from=105u to=115u
+meas tran io0 avg i(Vio) from=95u to=105u
+meas tran iat avg i(Vat) from=105u to=115u
 let drift = abs(io - io0) / abs(io)
-if (io > 1e-6) and (drift < 0.002) and (topen_us < 40)
+if (io > 1e-6) and (drift < 0.002) and (topen_us < 55)
   let err_pct = abs(iat - io) / io * 100
   let iat_ua = iat * 1e6
   let io_ua = io * 1e6
@@ -42,32 +42,32 @@ else
   echo "loop dead or not settled: io = $&io (no figure)"
 end
 * saturation margins of the copies and their cascodes (|VDS| - |VDSsat|), in mV
-meas tran vds_xmco find @n.x1.xout.xmco.nsg13_hv_pmos[vds] at=90u
-meas tran vdss_xmco find @n.x1.xout.xmco.nsg13_hv_pmos[vdss] at=90u
+meas tran vds_xmco find @n.x1.xout.xmco.nsg13_hv_pmos[vds] at=115u
+meas tran vdss_xmco find @n.x1.xout.xmco.nsg13_hv_pmos[vdss] at=115u
 let m_xmco = (abs(vds_xmco) - abs(vdss_xmco)) * 1000
 echo "sat_margin_xmco_mv = $&m_xmco"
-meas tran vds_xmko find @n.x1.xout.xmko.nsg13_lv_pmos[vds] at=90u
-meas tran vdss_xmko find @n.x1.xout.xmko.nsg13_lv_pmos[vdss] at=90u
+meas tran vds_xmko find @n.x1.xout.xmko.nsg13_lv_pmos[vds] at=115u
+meas tran vdss_xmko find @n.x1.xout.xmko.nsg13_lv_pmos[vdss] at=115u
 let m_xmko = (abs(vds_xmko) - abs(vdss_xmko)) * 1000
 echo "sat_margin_xmko_mv = $&m_xmko"
-meas tran vds_xmct find @n.x1.xout.xmct.nsg13_hv_pmos[vds] at=90u
-meas tran vdss_xmct find @n.x1.xout.xmct.nsg13_hv_pmos[vdss] at=90u
+meas tran vds_xmct find @n.x1.xout.xmct.nsg13_hv_pmos[vds] at=115u
+meas tran vdss_xmct find @n.x1.xout.xmct.nsg13_hv_pmos[vdss] at=115u
 let m_xmct = (abs(vds_xmct) - abs(vdss_xmct)) * 1000
 echo "sat_margin_xmct_mv = $&m_xmct"
-meas tran vds_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vds] at=90u
-meas tran vdss_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] at=90u
+meas tran vds_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vds] at=115u
+meas tran vdss_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] at=115u
 let m_xmkt = (abs(vds_xmkt) - abs(vdss_xmkt)) * 1000
 echo "sat_margin_xmkt_mv = $&m_xmkt"
 * the ATEST switch's drop, taken from the cascode's room
-meas tran vds_xmsw find @n.x1.xout.xmsw.nsg13_lv_pmos[vds] at=90u
+meas tran vds_xmsw find @n.x1.xout.xmsw.nsg13_lv_pmos[vds] at=115u
 let vsd_xmsw_mv = abs(vds_xmsw) * 1000
 echo "vsd_xmsw_mv = $&vsd_xmsw_mv"
 * route off
-meas tran iaf avg i(Vat) from=120u to=130u
-meas tran iaf0 avg i(Vat) from=110u to=120u
+meas tran iaf avg i(Vat) from=145u to=155u
+meas tran iaf0 avg i(Vat) from=135u to=145u
 let tlast = time[length(time) - 1]
-if tlast < 129.9e-6
-  echo "transient ended at $&tlast s, short of 130 us (no off figure)"
+if tlast < 154.9e-6
+  echo "transient ended at $&tlast s, short of 155 us (no off figure)"
 else
   let tol = 0.02 * abs(iaf)
   if tol < 1e-10

@@ -12,7 +12,11 @@ corners, then why the row stays out of reach.
 
 Rule for keeping an attempt: it meets the row, or raises the worst corner by 20 dB or
 more (to 25.7 dB) with every binding row met and no row's margin shrunk by more than a
-tenth. None of the three passed it; the design keeps the output block of commit a22351e.
+tenth. None of the first design's three passed it, and the first design kept the output
+block of commit a22351e. The second design (below) keeps its attempt 4: 31.25 dB at its
+worst corner (ss_cold), 25.7 dB over the first design, every binding row met and no
+margin shrunk by more than a tenth (clean-clone CI of commit 03df809); the row stays
+unmet.
 
 ## Budget at 1 MHz
 
@@ -47,7 +51,7 @@ copies and cascodes 50 mV over VDSsat leaves room under 40 dB, and then 3.7 dB o
 the other two paths together. The gate path must then reach about -76 dB, 42 dB below
 today's PO, at 1 MHz.
 
-## Three attempts
+## Three attempts on the first design
 
 Each attempt is a patch on analog/dowref_out.spice of commit a22351e
 (doc/attempts/psrr_1meg_a1.patch to _a3.patch). Run for each, and for the design as it
@@ -146,7 +150,7 @@ The first runs of attempt 1, on the design before the ATEST copy was steered (co
 read 29.18, 29.50, 32.75 and 32.15 dB at tt, ss_cold, ss_hot and ff_hot, within 2 dB of
 the runs above.
 
-## Why the row stays out of reach
+## Why the row stays out of reach of the first design
 
 Three limits, each measured above, stand between this output block and 40 dB at 1 MHz
 with the rows kept.
@@ -188,7 +192,7 @@ three attempts were to try.
 
 The output block redrawn to remove the first design's three limits instead of trading
 against them (architecture, "Supply rejection", second design; review findings Y1 to Y3
-and Z1 to Z5). Common to its three attempts: the copies XMCO and XMCT and the diode XPO
+and Z1 to Z5). Common to its four attempts: the copies XMCO and XMCT and the diode XPO
 in thick oxide (no gate current through the filter, X5); XND and XNC at W/L 1/4 and L 96u
 for the room that the thick-oxide PO leaves (Z5, F30); the copies' gate PF a two-section
 low-pass copy of PO, every capacitor on it AVDD-referred (MIM with its bottom plate on
@@ -221,68 +225,86 @@ the gate path 35 %, the VSD path 25 %. Measured, drain and VSD together take 70 
 the best cascode, which leaves the gate path 30 %: the copies' VSG within about -78 dB
 of AVDD's ripple at ss_cold (gm/I near 20 /V).
 
-### Three attempts
+### Four attempts
 
-Each attempt was run through every bench that a row reads at the four locked corners
+Attempts 1 and 2 were run through every bench that a row reads at the four locked corners
 (`signoff sim signoff/dowref.toml iout linereg startup iq pd tcopy psrr loop top
 --samples 0 -D analog=COPY`, core extracted, 2026-12-25; margins with --schematic; model
-where named), COPY being analog/ with the attempt. The mismatch rows (30 samples at tt)
-were run for the kept design only, in the clean-clone CI run that the README quotes.
+where named), COPY being analog/ with the attempt. Attempts 3 and 4 are the design of a
+commit, each run whole in a clean-clone CI run (`.ci/run`: `signoff run` on
+signoff/dowref.toml and signoff/dowref_core.toml at the four corners, the mismatch rows
+with 30 samples at tt, the faults).
 
 1. PF's sections as NMOS alone (gate on AVDD, 4u and 1u), 60x60 um MIM (5.4 pF) with 2 pF
    of thick-oxide capacitor on PF; the pre-charge's sink at half XND's length and twice
-   its W/L; thin-oxide timer inverters (doc/attempts/psrr_1meg_b1.patch, on the kept
-   design).
+   its W/L; thin-oxide timer inverters (doc/attempts/psrr_1meg_b1.patch, on a6c1915).
 2. A PMOS (gate on VSS) beside each NMOS section, which conducts where PO sits high (F32),
    90x90 um MIM (12 pF), sections 2u and 0.5u; the sink at XND's W/L and a quarter of its
-   area (F34); thick-oxide inverters (F33) (doc/attempts/psrr_1meg_b2.patch).
+   area (F34); thick-oxide inverters (F33) (doc/attempts/psrr_1meg_b2.patch, on a6c1915).
 3. Attempt 2 with 127x127 um MIM (24 pF, over other devices when drawn) and sections at
-   1.4u and 0.35u: kept, analog/dowref_out.spice at commit a6c1915.
+   1.4u and 0.35u: commit a6c1915 (doc/attempts/psrr_1meg_b3.patch on the kept design).
+4. Attempt 2 with the copies at four times the area at the same W/L (480u/4u, 1920 um²
+   each; PO's diode and the pre-charge diode with them): kept, analog/dowref_out.spice at
+   commit 03df809.
 
 | | tt | ss_cold | ss_hot | ff_hot | worst | PF against AVDD, ss_cold | filter's time constant, ss_hot |
 |---|---|---|---|---|---|---|---|
 | first design (a22351e) | 7.13 | 5.60 | 12.77 | 14.15 | 5.60 | (PO -34.2 dB) | |
 | attempt 1 | 25.54 | 23.57 | 28.03 | 25.96 | 23.57 | -50.8 dB | 8.65 us (9.41 ff_hot) |
 | attempt 2 | 30.05 | 27.58 | 32.84 | 30.94 | 27.58 | -54.3 dB | 5.65 us |
-| attempt 3, kept | 35.32 | 32.16 | 37.61 | 36.18 | 32.16 | -58.3 dB | 6.70 us |
+| attempt 3 | 35.32 | 32.16 | 37.61 | 36.18 | 32.16 | -58.3 dB | 6.70 us |
+| attempt 4, kept | 33.90 | 31.25 | 35.22 | 33.73 | 31.25 | -57.3 dB | 7.60 us |
 
-(rej_1meg_db, transient and AC within 0.04 dB in every run; the filter's time constant is
-psrr's filter_tau_us, 1/(2π f) at the -3 dB point of (AVDD - PF)/(AVDD - PO).) At 1 kHz
-the second design reads 32.3 dB at tt and 17.1 dB at ss_cold (35.4 and 19.0 on the first
-design); the least from 1 kHz to 10 MHz 7.1 dB (ss_cold, 112 kHz; 0.19 dB on the first);
-the loss at 1 kHz is not measured apart.
+(rej_1meg_db, transient and AC within 0.03 dB in every run; the filter's time constant is
+psrr's filter_tau_us, 1/(2π f) at the -3 dB point of (AVDD - PF)/(AVDD - PO). Attempt 3's
+corners from signoff sim psrr on a copy of its design without the hold on ppd, its worst
+the same 32.16 dB in its CI run; attempt 4's from its CI run.) At 1 kHz the second design
+reads 32.3 dB at tt and 17.0 dB at ss_cold (35.4 and 19.0 on the first design); the least
+from 1 kHz to 10 MHz 8.9 dB (ss_cold, 89 kHz; 0.19 dB on the first); the loss at 1 kHz
+is not measured apart.
 
 ### Cost on every row
 
-| row (limit) | first design | attempt 1 | attempt 2 | attempt 3, kept |
-|---|---|---|---|---|
-| iout_range (6.5 to 14 uA) | 8.99 to 10.94 | 9.11 to 10.98 | 9.11 to 10.98 | 9.11 to 10.98 |
-| line_reg (2 %) | 1.36 (ss_hot) | 1.25 (ss_hot) | 1.27 (ss_hot) | 1.27 (ss_hot) |
-| startup, 1 us ramp (20 us): tt / ss_cold / ss_hot / ff_hot | 4.42 / 1.46 / 11.80 / 12.17 | 7.39 / 11.15 / 11.88 / 7.52 | 6.44 / 8.79 / 12.07 / 7.18 | 6.70 / 8.96 / 12.77 / 7.40 |
-| iq (90 uA) | 79.35 | 79.47 | 79.47 | 79.47 |
-| pd_current (200 nA; 180 nA the design's own bound) | 171.2 | **184.3** | 149.1 | 149.1 |
-| test_copy (3 %) | 0.19 | 0.17 | 0.17 | 0.17 |
-| top_function (0), IOUT at the load of route (1 %) | 0; 0.21 to 0.59 % | 0; 0.016 to 0.035 % | 0; 0.008 to 0.019 % | 0; 0.005 to 0.011 % |
-| loop_pm (45 deg) | 64.8 | 64.8 | 64.8 | 64.8 |
-| model_match (3 %) | 2.68 (ss_hot) | not run | 2.46 (ss_hot) | the CI run |
-| bypass opens (1 us ramp), tt / ss_hot | | 14.9 / 20.1 us | 14.3 / 19.2 us | 14.3 / 19.2 us |
+| row (limit) | first design | attempt 1 | attempt 2 | attempt 3 (CI of a6c1915) | attempt 4, kept (CI of 03df809) |
+|---|---|---|---|---|---|
+| iout_range (6.5 to 14 uA) | 8.99 to 10.94 | 9.11 to 10.98 | 9.11 to 10.98 | 9.11 to 10.98 | 9.14 to 11.01 |
+| line_reg (2 %) | 1.36 (ss_hot) | 1.25 (ss_hot) | 1.27 (ss_hot) | 1.27 (ss_hot) | 1.26 (ss_hot) |
+| mismatch_sigma (5 %) | 3.26 % | not run | not run | 3.23 % | 3.24 % |
+| startup, 1 us ramp (20 us): tt / ss_cold / ss_hot / ff_hot | 4.42 / 1.46 / 11.80 / 12.17 | 7.39 / 11.15 / 11.88 / 7.52 | 6.44 / 8.79 / 12.07 / 7.18 | 6.70 / 8.96 / 12.74 / 7.40 | 6.58 / 11.95 / 12.43 / 7.45 |
+| iq (90 uA) | 79.35 | 79.47 | 79.47 | 79.47 | 79.49 |
+| pd_current (200 nA; 180 nA the design's own bound) | 171.2 | **184.3** | 149.1 | 151.1 | 151.1 |
+| test_copy (3 %) | 0.19 | 0.17 | 0.17 | 0.17 | 0.17 |
+| test_copy_mismatch (3 %, every sample) | 0.39 | not run | not run | **1.24** | 0.60 |
+| top_function (0), IOUT at the load of route (1 %) | 0; 0.21 to 0.59 % | 0; 0.016 to 0.035 % | 0; 0.008 to 0.019 % | 0 | 0; 0.023 to 0.062 % |
+| loop_pm (45 deg) | 64.8 | 64.8 | 64.8 | 64.8 | 64.8 |
+| model_match (3 %) | 2.68 (ss_hot) | not run | 2.46 (ss_hot) | 2.69 (ss_hot) | 2.38 (ss_hot) |
+| bypass opens (1 us ramp), tt / ss_hot | | 14.9 / 20.1 us | 14.3 / 19.2 us | 14.3 / 19.2 us | 14.3 / 19.2 us |
 
-Runs: attempt 1 and 3 as above; attempt 2's figures from signoff sim iout, linereg,
-tcopy, iq, pd, loop, psrr and top on commit 57e8c8e (before the capacitor on ya and the
-hold on ppd), startup on the same design with the quarter-area sink, model with both.
+Runs: attempt 2's figures from signoff sim iout, linereg, tcopy, iq, pd, loop, psrr and
+top on commit 57e8c8e (before the capacitor on ya and the hold on ppd), startup on the
+same design with the quarter-area sink, model with both; attempt 3's startup corners from
+its signoff sim run, its worst (12.74 us) from its CI run.
 
-Attempt 1 raises the worst corner by 18.0 dB and takes pd_current's margin from 28.8 to
-15.7 nA: not kept. Attempts 2 and 3 raise it by 22.0 and 26.6 dB with every binding row
-met and no margin shrunk by more than a tenth (the start's, 7.83 us on the first design,
-becomes 7.93 and 7.23 us); attempt 3, the higher, is kept.
+Keeping rule: raise the worst corner by 20 dB or more with every binding row met and no
+row's margin shrunk by more than a tenth. Attempt 1 raises it by 18.0 dB and takes
+pd_current's margin from 28.8 to 15.7 nA: not kept. Attempt 2 passes the rule on its
+benches, but its mismatch rows were not run, and it shares attempt 3's copies. Attempt 3
+raises the worst corner by 26.6 dB, but its CI run found one sample of 30 with ATEST 1.24
+% off IOUT (0.39 % on the first design): test_copy_mismatch's margin shrank by a third,
+from the thick-oxide copies' mismatch at the first design's area (480 um²). Attempt 4
+raises the worst corner by 25.7 dB (5.60 to 31.25) and keeps every margin within a tenth:
+the start's 7.83 us becomes 7.57, test_copy_mismatch's 2.61 % becomes 2.40, iout_range's
+3.06 uA below the upper limit becomes 2.99; line_reg, pd_current and model_match gain.
+It is kept.
 
 ### Why the row stays out of reach
 
 Above the filter's poles PF is a capacitive divider (Z2): its ripple against AVDD is its
 capacitance to nodes that do not follow AVDD over its whole capacitance. PF's wiring
 estimate alone is 15 fF to VSS (kept so, as the plan asks), and the measured ripple falls
-as the MIM grows: -50.8, -54.3 and -58.3 dB at ss_cold with 7, 14 and 26 pF or so on PF,
-close to 20·log of the ratio. The floors leave the gate path 30 % of the budget, about
+as the capacitance on PF grows: -50.8, -54.3, -58.3 and -57.3 dB at ss_cold with about
+7, 14 and 26 pF (attempts 1 to 3) and 12 pF of MIM beside four times the copies' gates
+(attempt 4), close to 20·log of the ratio. The floors leave the gate path 30 % of the budget, about
 -78 dB at ss_cold, which asks about 120 pF on PF for the wiring alone: a MIM near 280 x
 280 um, 2.6 times the drawn core's box, with its time constant (and the decks' windows,
 the start's margin) growing with it. Shielding PF's route with AVDD, which the plan left
