@@ -70,7 +70,8 @@ XNPD  ppd   PDB  pp  VSS sg13_lv_nmos w=1u l=0.13u
 * holds ppd once cut: left floating it stopped a model bench run (F35)
 XPPD  ppd   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* timer: I/80 from PG into C_T, reset in PD, in FS and while the start-up kicks
+* timers: I/80 from PG into C_T, reset in PD, in FS and while the start-up kicks; tm
+* opens the bypass, tm2 cuts the pre-charge
 XTI   tm    PG   VDD VDD sg13_lv_pmos w=0.5u l=16u
 * sized at ss, 125 C, where the loop settles slowest: at 45x45 um the bypass opened with
 * IOUT still 1.2 % from final there (0.02 % at tt)
@@ -78,11 +79,18 @@ XCT   tm    VSS  cap_cmim w=57u l=57u
 XTRP  tm    PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRF  tm    FS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRK  tm    KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* low trip (strong NMOS), then two inverters for a sharp edge: tm rises at 40 mV/us.
-* The four after the trips are thick oxide: thin ones leaked about 40 nA in PD at ff,
-* 125 C, and more at L 0.5u
-XIAP  ya    tm   VDD VDD sg13_lv_pmos w=0.15u l=2u
-XIAN  ya    tm   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* the pre-charge's own: on tm it ran 6 us longer at ss, 125 C, where it holds IOUT 3 %
+* low, and the start took 15.2 us
+XTI2  tm2   PG   VDD VDD sg13_lv_pmos w=0.5u l=16u
+XCT2  tm2   VSS  cap_cmim w=45u l=45u
+XTRP2 tm2   PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XTRF2 tm2   FS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XTRK2 tm2   KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* low trip (strong NMOS) on tm2, then two inverters for a sharp edge: tm2 rises at 40
+* mV/us. The four after the trips are thick oxide: thin ones leaked about 40 nA in PD at
+* ff, 125 C, and more at L 0.5u
+XIAP  ya    tm2  VDD VDD sg13_lv_pmos w=0.15u l=2u
+XIAN  ya    tm2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * slows ya's edge to tens of ns: with ya switching in about 1 ns ngspice lost its
 * timestep at ff, -40 C, 1.14 V
 XCYA  ya    VSS  cap_cmim w=4u l=4u
