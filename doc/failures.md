@@ -374,3 +374,28 @@ Three slips met while fitting the bypass and the filter:
 Open: model_match stays 2.46 % at ss_hot (design target 1.5 %): 20 us after a restart
 IOUT still creeps (9.17 uA against 9.31 settled) while the model's start shape, fitted
 on PG, has settled.
+
+## F39 The thick-oxide copies at the first design's area lost the test copy's matching
+With the copies in thick oxide at 480 um2 each (the first design's area in thin oxide),
+the CI run of commit a6c1915 found one sample of 30 at tt with ATEST 1.24 % off IOUT
+(test_copy_mismatch), against 0.39 % on the first design: a third of the row's margin
+gone. Cause: the kit's thick-oxide PMOS mismatch is about twice the thin one's at equal
+area. Fix: the copies, PO's diode and the pre-charge diode at four times the area and the
+same W/L (480u/4u for a copy): 0.60 % (signoff sim tcopy at tt, 30 samples; the same in
+the CI run of 03df809). Their gates add AVDD-referred capacitance to PF, so PF's MIM went
+back from 127x127 to 90x90 um, which the start's margin at ss_hot needed (13.17 us with
+both, 12.43 us with the smaller MIM).
+
+## F40 The bypass opened while IOUT was 1.2 % from final at ss_hot
+Z4 bounds the error that the bypass leaves at 0.1 %. Hand runs of the startup deck (1 us
+ramp) on commit 03df809 read IOUT 0.02 % from final half a microsecond before the
+opening at tt, 0.05 % at ss_cold, 0.16 % at ff_hot and 1.2 % at ss_hot, where the loop
+itself was still settling at 19.2 us. Fix: C_T 57x57 um for the bypass's timer: 0.064 %
+at ss_hot before the opening and 0.025 % of step at it, at most 0.09 % at the four
+corners; the decks' windows moved after the later opening (29.3 us at ss_hot).
+
+## F41 On the longer timer, the pre-charge held the start at ss_hot to 15.2 us
+With the pre-charge cut from the same, slower timer, it ran until 18 us at ss_hot, where
+its quarter-area sink (F34) holds IOUT about 3 % low and the loop still creeps: IOUT
+entered its band at 16.2 us (startup 15.25 us, signoff sim startup on commit a41b288).
+Fix: the pre-charge cut by a timer of its own at the former 45x45 um: 12.43 us.
