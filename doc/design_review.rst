@@ -5,12 +5,13 @@ Every finding of the four reviews, with the test or run that shows it and its st
 the review of the plan (R1 to R9), the second review of the plan (cases 1 to 3), the
 review of the first cut (V1 to V7), the review of the plan for the drawn core (W1 to W5)
 the review of the built specification (X1 to X11) and the review of the plan for the
-second output design (Y1 to Y3, Z1 to Z5). "CI run" in rows R to W is the
+second output design (Y1 to Y3, Z1 to Z5), whose rows cite the clean-clone CI run of
+commit 8cf97fc (11 min 39 s, both configurations SIGNOFF PASS). "CI run" in rows R to W is the
 clean-clone run of ``.ci/run`` of commit 603d26a (``signoff run`` on signoff/dowref.toml
 at tt, ss_cold, ss_hot and ff_hot with dowref_core extracted, and on
 signoff/dowref_core.toml); "new CI run" in rows X is the clean-clone run that the README
 quotes now, commit eb96c27, 14 min 27 s, both configurations SIGNOFF PASS. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
-doc/mc.md with their runs. Failure notes F1 to F38 are in doc/failures.md. Status:
+doc/mc.md with their runs. Failure notes F1 to F41 are in doc/failures.md. Status:
 closed (the named run shows it), partly, open (listed in signoff/pending), recorded (a
 design target, not a row, with its figures).
 
@@ -244,36 +245,41 @@ design target, not a row, with its figures).
    * - Z2
      - Above its pole the filtered gate is a capacitive divider
      - psrr prints PF's ripple against AVDD (vsg_pf_1meg_db) at every corner
-     - closed as a measurement: -54.3 dB at ss_cold with 12 pF of MIM to AVDD and
-       thick-oxide capacitors, every capacitor AVDD-referred, PF's 15 fF of wiring kept to
-       VSS; the row's limit from it in doc/attempts/psrr_1meg.md (Second design)
+     - closed as a measurement: -57.4 dB at ss_cold (CI run of 8cf97fc) with 12 pF of MIM
+       to AVDD, thick-oxide capacitors and the copies' gates, every capacitor
+       AVDD-referred, PF's 15 fF of wiring kept to VSS; what that leaves the row in
+       doc/attempts/psrr_1meg.md (Second design)
    * - Z3
      - The bypass removes the resistance, not the capacitance
      - startup and top at the four corners
      - closed: pre-charge at twice PO's current while the bypass is closed (F26 to F28,
        F34); FS/FSB into dowref_out, PO pulled to AVDD in PD and FS (PF with it through
-       the closed bypass); top 0 mode errors at the four corners, IOUT 0.15 to 8.1 nA in
-       mode 11 (signoff sim top on 57e8c8e). Edge cases, hand runs of the startup deck on
-       a6c1915 with DVDD up, at the four corners: PD raised at 5 us, while the bypass is
-       closed, and released at 10 us, before it opens: IOUT 0 to 4.8 nA in PD, within 5 %
-       5.95 (tt) to 15.0 us (ss_hot) after the release, the bypass reopened 13.5 to 19.6 us
-       after it; mode 11 (FS and TSEL) held 100 us and released to 10: IOUT and ATEST 8.8
-       nA at most while 11 stands, IOUT within 5 % 7.4 to 15.9 us after the release, 20 us
-       after it within 1.3 % of normal mode and ATEST within 0.12 % of IOUT
+       the closed bypass); top 0 mode errors at the four corners, IOUT 0.26 to 8.8 nA in
+       mode 11 (CI run of 8cf97fc). Edge cases, hand runs of the startup deck on
+       8cf97fc's design with DVDD up, at the four corners: PD raised at 5 us, while the
+       bypass is closed, and released at 10 us, before it opens: IOUT 1.3 to 5.4 nA in PD,
+       within 5 % 5.8 (tt) to 14.7 us (ss_hot) after the release, the bypass reopened
+       21.5 to 29.7 us after it; mode 11 (FS and TSEL) held 100 us and released to 10:
+       IOUT and ATEST 9.2 nA at most while 11 stands, IOUT within 5 % 7.3 to 15.6 us
+       after the release, 20 us after it within 1.6 % of normal mode and ATEST within
+       0.12 % of IOUT
    * - Z4
      - The filter holds the error that the bypass leaves
      - iout, linereg, tcopy and psrr print bypass_open_us and give no figure when the
-       windows start less than five time constants after it; psrr with a bypass that never
-       opens (tests/cases/psrr_closed.sp)
-     - closed: openings 14.3 to 19.2 us (1 us ramp) and up to 33.4 us (10 us ramp); the
-       filter's time constant 5.6 us at worst (ss_hot); windows moved to 60 us (psrr) and
-       70 us (iout, linereg, tcopy); the model's window and poles fitted from a
-       dowref_out run (F38)
+       windows start less than 40 us after it; psrr with a bypass that never opens
+       (tests/cases/psrr_closed.sp); hand runs of the startup deck for the residual
+     - closed (F40): IOUT within 0.064 % of final before the opening and 0.036 % of step
+       at it, at most 0.09 % at the four corners (hand runs on 8cf97fc's design); openings
+       22.3 to 29.3 us after a 1 us ramp and by 46 us after a 10 us ramp, the filter's
+       time constant 7.6 us at worst (ss_hot; CI run of 8cf97fc); windows from 75 us
+       (psrr) and 95 us (iout, linereg, tcopy); the model's window and poles fitted from
+       a dowref_out run (F38). top's windows were not moved: its checks allow 1 % or more
    * - Z5
      - Thick-oxide copies leave no room for XNC
      - margins at ss_cold, 1.14 V; line_reg
-     - closed (F30): XND and XNC at W/L 1/4, L 96u; XNC 97 mV over VDSsat at ss_cold;
-       line_reg 1.27 % worst (ss_hot) against 1.36 % on the first design
+     - closed (F30): XND and XNC at W/L 1/4, L 96u; XNC 97 mV over VDSsat at ss_cold
+       (signoff sim margins --schematic); line_reg 1.26 % worst (ss_hot, CI run of
+       8cf97fc) against 1.36 % on the first design
 
 Checked and not adopted in the review of the plan: mismatch at every corner. The
 specification names typical; ``make mc`` records the samples at every locked corner

@@ -20,7 +20,8 @@ LVS, and runs extracted in every deck of the sign-off. A real-number model is fi
 block runs and held to the whole circuit at every corner; the controller has its own
 bench and reset test and goes through the stock OpenROAD flow. The sign-off of the drawn
 core and the whole both end SIGNOFF PASS. signoff/pending, which CI prints, lists the
-stretch row that is not met (three attempts recorded in doc/attempts/psrr_1meg.md) and two
+stretch row that is not met (seven attempts recorded in doc/attempts/psrr_1meg.md, over
+two designs of the output block), the five cells and the macro not drawn yet, and two
 rows on the kit's DRC deck.
 
 ## Block diagram
@@ -107,58 +108,58 @@ corner: `signoff sim signoff/dowref.toml BENCH --corner tt`.
 
 ## Results
 
-Run: clean-clone CI of commit eb96c27, 2026-12-25 (`.ci/run` with an empty HOME: `make
+Run: clean-clone CI of commit 8cf97fc, 2026-12-25 (`.ci/run` with an empty HOME: `make
 test`, then `signoff run` on signoff/dowref.toml and signoff/dowref_core.toml at tt,
-ss_cold, ss_hot and ff_hot; 14 min 27 s on 8 cores, three of them busy with other runs
-for the first half). Rerun on a clean clone of e9bbd99, whose changes since are documents
-only: 8 min 38 s on the idle machine, the same verdicts and the same worst figures. Both configurations end **SIGNOFF
-PASS**: dowref.toml with 15 of 15 rows met, the stretch row printed and not met, and the
-faults C1, C2 and D1 caught; dowref_core.toml with DRC 0, LVS match, its row met and
-fault L1 caught. In every analog row the core is Magic's extraction of the drawn
-dowref_core and the other five blocks are schematic, with the estimated wiring of
-analog/dowref_wires.spice (signoff's values.csv labels such a row "schematic", since
-part of it is). The datasheet's characteristics table is written from this run.
+ss_cold, ss_hot and ff_hot; 11 min 39 s on 8 cores, none of them busy with other runs).
+Both configurations end **SIGNOFF PASS**: dowref.toml with 15 of 15 rows met, the
+stretch row printed and not met, and the faults C1, C2 and D1 caught; dowref_core.toml
+with DRC 0, LVS match, its row met and fault L1 caught. In every analog row the core is
+Magic's extraction of the drawn dowref_core and the other five blocks are schematic, with
+the estimated wiring of analog/dowref_wires.spice (signoff's values.csv labels such a row
+"schematic", since part of it is). The output block is the second design (doc/attempts/
+psrr_1meg.md, "Second design"). The datasheet's characteristics table is written from
+this run.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| iout_range | 6.5 to 14 uA | 8.99 to 10.94 uA | least at ss_hot, -40 C, 1.32 V | met (core extracted) |
-| line_reg | ≤ 2 % | 1.36 % worst (tt 0.32, ss_cold 0.23, ff_hot 1.22) | ss_hot | met (core extracted) |
-| mismatch_sigma | ≤ 5 % | 3.26 % | tt, 30 samples | met (core extracted) |
-| startup | ≤ 20 us | 12.17 us worst (1 us ramps: tt 4.42, ss_cold 1.46, ss_hot 11.80; 100 us ramps 0) | ff_hot, 1 us ramp | met (core extracted) |
-| iq | ≤ 90 uA | 79.35 uA (the ATEST copy's 10 uA steered to VSS while the route is off, F23) | tt, 1.2 V, 27 C | met (core extracted) |
-| pd_current | ≤ 200 nA | 171.2 nA | ff_hot, 125 C | met (core extracted) |
-| test_copy | ≤ 3 % | 0.19 % worst | ff_hot, ATEST 0.7 V | met (core extracted) |
-| test_copy_mismatch | ≤ 3 % every sample | 0.39 % worst | tt, 30 samples, ATEST 0.7 V | met (core extracted) |
-| top_function | 0 mode errors | 0 (the load of 10 from 00 moves IOUT by 0.21 to 0.59 %) | every corner | met (core extracted) |
-| loop_pm | ≥ 45 deg | 64.8 deg worst (tt 72.6, ss_cold 79.3, ff_hot 77.2) | ss_hot | met (core extracted) |
-| model_match | ≤ 3 % | 2.68 % worst (tt 1.37, ss_cold 2.39, ff_hot 0.76) | ss_hot, 20 us after the restart from power-down | met (core extracted) |
+| iout_range | 6.5 to 14 uA | 9.14 to 11.01 uA | least at ss_hot, -40 C, 1.14 V | met (core extracted) |
+| line_reg | ≤ 2 % | 1.26 % worst (tt 0.45, ss_cold 0.09, ff_hot 1.19) | ss_hot | met (core extracted) |
+| mismatch_sigma | ≤ 5 % | 3.24 % | tt, 30 samples | met (core extracted) |
+| startup | ≤ 20 us | 12.43 us worst (1 us ramps: tt 6.58, ss_cold 11.94, ff_hot 7.41; 100 us ramps 0) | ss_hot, 1 us ramp | met (core extracted) |
+| iq | ≤ 90 uA | 79.49 uA (the ATEST copy's 10 uA steered to VSS while the route is off, F23) | tt, 1.2 V, 27 C | met (core extracted) |
+| pd_current | ≤ 200 nA | 151.3 nA | ff_hot, 125 C | met (core extracted) |
+| test_copy | ≤ 3 % | 0.17 % worst | ff_hot, ATEST 0.7 V | met (core extracted) |
+| test_copy_mismatch | ≤ 3 % every sample | 0.59 % worst | tt, 30 samples, ATEST 0.4 V | met (core extracted) |
+| top_function | 0 mode errors | 0 (the load of 10 from 00 moves IOUT by 0.023 to 0.062 %) | every corner | met (core extracted) |
+| loop_pm | ≥ 45 deg | 64.8 deg worst (tt 72.7, ss_cold 79.4, ff_hot 77.5) | ss_hot | met (core extracted) |
+| model_match | ≤ 3 % | 2.32 % worst (tt 0.88, ss_cold 1.03, ff_hot 1.16) | ss_hot, 20 us after a restart | met (core extracted) |
 | tmode_bench | 0 failed checks | 0 | once | met |
 | tmode_reset | 0 unknown outputs | 0 | once | met |
 | flow_violations | 0 | 0 (routing, antenna, the platform's KLayout DRC without whole-chip density) | once | met |
 | flow_slack | ≥ 0 ns | 0.120 ns (fast hold; setup 9.64 ns at slow) | slow and fast, 5 % derate | met |
-| psrr_1meg (stretch) | ≥ 40 dB | 5.60 dB worst (tt 7.13, ss_hot 12.8, ff_hot 14.1); least from 1 kHz to 10 MHz 0.19 dB (ss_cold, 251 kHz) | ss_cold | not met (pending; three attempts in doc/attempts/psrr_1meg.md) |
-| core_iout (dowref_core.toml) | 6.5 to 14 uA | 9.06 to 10.34 uA | least at ss_cold | met (core extracted) |
+| psrr_1meg (stretch) | ≥ 40 dB | 31.37 dB worst (tt 34.02, ss_hot 35.23, ff_hot 33.76); least from 1 kHz to 10 MHz 8.87 dB (ss_cold, 89 kHz) | ss_cold | not met (pending; seven attempts in doc/attempts/psrr_1meg.md) |
+| core_iout (dowref_core.toml) | 6.5 to 14 uA | 9.19 to 10.43 uA | least at ss_cold | met (core extracted) |
 
-Faults, same run: C1 (dowref_amp's PG pull-up on FSB) caught by pd_current, 1083.6 nA;
-C2 (dowref_out's PO diode 66u) caught by model_match, 10.3 to 12.5 % at the four
-corners; D1 (the controller's reset synchroniser one stage short) caught by
+Faults, same run: C1 (dowref_amp's PG pull-up on FSB) caught by pd_current, 1070.2 nA;
+C2 (dowref_out's PO diode 264u instead of 240u) caught by model_match, 10.6 to 12.5 % at
+the four corners; D1 (the controller's reset synchroniser one stage short) caught by
 tmode_bench, 12 failed checks; L1 (the pair's gate bars on VB2) caught by LVS.
 
-The peak of IOUT over its final value, same run (startup and top): 1.15 at most on
-power-up (ss_cold, 1 us ramp), 1.28 after power-down and 1.35 after the forced start
-(ss_cold). The model's start-up, beside the transistors' (model bench, 1 us ramp): tt
-4.29 / 4.42 us, ss_cold 2.30 / 1.47, ss_hot 11.00 / 11.84, ff_hot 11.72 / 12.19. With
-the route off, ATEST passes 6.4 nA at most (tcopy, ff_hot, pin at 0.4 V).
+The output block's bypass, same run (psrr, 1 us ramp): it opens at 22.3 us at tt, 23.5
+at ss_cold, 29.3 at ss_hot and 27.6 at ff_hot, and by 46 us after the 10 us ramps of
+iout, linereg and tcopy, whose windows start 40 us or more after it; the filter's time
+constant is 2.7, 2.1, 7.6 and 4.8 us; PF follows AVDD's ripple at 1 MHz within -57.4 dB
+at ss_cold (PO -38.7 dB, VCP -39.8 dB). The peak of IOUT over its final value (startup
+and top): 1.0005 at most on power-up, after power-down and after the forced start. With
+the route off, ATEST passes 6.4 nA at most (tcopy, ff_hot, pin at 0.4 V). Hand runs of
+the startup deck on this design (doc/design_review.rst, Z3): PD raised and released
+before the bypass opens, and mode 11 held for 100 us, each recover within 5 % in 15.6 us
+at most.
 
-Recorded, not gated (doc/corners.md, doc/mc.md, doc/dvfs.md, with their runs): every
-row met at the fifteen crossed corners of `make corners` (commit a626f4c, the design of
-the CI run), with the copies and cascodes at least 51.9 mV over VDSsat and loop_pm
-59.4 deg at worst (ff, -40 C, 1.32 V); the start-up outside the row's two ramps at the
-locked corners, against the 12 us design target: ramps of 3 to 10 us take up to 17.7 us
-(ss_hot, 10 us ramp) and a dip of AVDD to 0.6 V for 20 us 20.2 us (ss_hot); Iout
-sigma/mean 3.69 % at tt over 100 samples (95 %: 3.24 to 4.28 %) and 3.96 % at ss_cold
-(to 4.60 %), a record of `make mc` at b7232af, before the ATEST path changed; 5 ms of
-DVFS steps on the model in 5 s against 13 s for 100 us of transistors.
+Recorded, not gated (doc/corners.md, doc/mc.md, doc/dvfs.md, with their runs): the
+crossed corners of `make corners`, the start-up outside the row's two ramps at the locked
+corners against the 12 us design target, the mismatch samples of `make mc`, and DVFS
+steps on the model; each file names the commit it was made at.
 
 ## Measured margins at tt (core extracted)
 
@@ -184,7 +185,7 @@ off):
 | dowref_core (the mirror branches; the bias and pair currents flow in them) | 52.27 uA |
 | dowref_bias (draws nothing from AVDD itself) | 0 uA |
 | dowref_amp (its tail and tail bias) | 1.52 uA |
-| dowref_start | 0.41 uA |
-| dowref_out (half unit, PO branch, the two cascode bias chains, the ATEST copy steered to VSS) | 25.15 uA |
-| dowref_ctl | 3.8 nA |
-| total (row iq, limit 90 uA) | 79.35 uA |
+| dowref_start | 0.50 uA |
+| dowref_out (half unit, PO branch, the two cascode bias chains, the ATEST copy steered to VSS; the timers draw nothing once charged) | 25.21 uA |
+| dowref_ctl | 1.1 nA |
+| total (row iq, limit 90 uA) | 79.49 uA |
