@@ -398,4 +398,15 @@ corners; the decks' windows moved after the later opening (29.3 us at ss_hot).
 With the pre-charge cut from the same, slower timer, it ran until 18 us at ss_hot, where
 its quarter-area sink (F34) holds IOUT about 3 % low and the loop still creeps: IOUT
 entered its band at 16.2 us (startup 15.25 us, signoff sim startup on commit a41b288).
-Fix: the pre-charge cut by a timer of its own at the former 45x45 um: 12.43 us.
+Fix: the pre-charge cut by a timer of its own at the former 45x45 um: 12.43 us; at
+32x32 um, once F42 held both timers in reset through dips, 12.28 us (ss_hot) and 8.36 us
+at ss_cold, where the sink's 5 % shortfall had held IOUT out of its band until the cut.
+
+## F42 After a dip to 0.5 V the bypass opened before the loop had recovered
+`make corners` on commit 4fb825a: after AVDD dipped to 0.5 V for 20 us, IOUT took 25.6 us
+to return within 5 % at ss_hot. The loop came back without a kick (PG stayed low through
+the dip and S high), so the timers were never reset; tm kept 0.55 V, and the bypass
+opened 9 us after the dip with IOUT 30 % low, which then recovered through the filter.
+Fix: both timers held reset while the re-mirror carries under about a twentieth of its
+current (XLN on nd against the weak XLP; off in PD): 17.0 us at ss_hot after 0.5 V and
+19.7 us after 0.6 V, the worst of the dips (signoff sim dip at ss_hot and ss_cold).
