@@ -79,21 +79,13 @@ XCT   tm    VSS  cap_cmim w=57u l=57u
 XTRP  tm    PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRF  tm    FS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRK  tm    KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* the pre-charge's own, at about a third of tm's time: on tm it ran 6 us longer at ss,
-* 125 C, where it holds IOUT 3 % low, and the start took 15.2 us
+* the pre-charge's own: on tm it ran 6 us longer at ss, 125 C, where it holds IOUT 3 %
+* low, and the start took 15.2 us
 XTI2  tm2   PG   VDD VDD sg13_lv_pmos w=0.5u l=16u
-XCT2  tm2   VSS  cap_cmim w=32u l=32u
+XCT2  tm2   VSS  cap_cmim w=45u l=45u
 XTRP2 tm2   PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRF2 tm2   FS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRK2 tm2   KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* both held reset while the re-mirror carries under about a twentieth of its current
-* (lw high): after a dip of AVDD to 0.5 V the loop came back without a kick, the timer
-* kept its charge and opened the bypass 9 us later, and IOUT took 25.6 us at ss, 125 C
-XLP   lw    PD   VDD VDD sg13_lv_pmos w=0.15u l=10u
-XLN   lw    nd   VSS VSS sg13_lv_nmos w=3u l=48u
-XLD   lw    PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XTRL  tm    lw   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XTRL2 tm2   lw   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * low trip (strong NMOS) on tm2, then two inverters for a sharp edge: tm2 rises at 40
 * mV/us. The four after the trips are thick oxide: thin ones leaked about 40 nA in PD at
 * ff, 125 C, and more at L 0.5u

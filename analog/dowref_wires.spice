@@ -31,7 +31,6 @@ Cw_pf    xout.pf   VSS 15f
 Cw_p1    xout.p1   VSS 5f
 Cw_tm    xout.tm   VSS 3f
 Cw_tm2   xout.tm2  VSS 3f
-Cw_lw    xout.lw   VSS 3f
 Cw_byg   xout.byg  VSS 3f
 Cw_byd   xout.byd  VSS 3f
 Cw_bya   xout.bya  VSS 3f
