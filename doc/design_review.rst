@@ -224,18 +224,22 @@ design target, not a row, with its figures).
        step removed; F22 records that signoff voids a run that prints an ngspice error
    * - Y2
      - The start is slow at the hot corners, and slowest after dips
-     - startup at ramps of 1 to 100 us and dips to 0.3, 0.5 and 0.6 V at the locked corners
-     - partly (F36, F37): the start-up's sink in thick oxide; on the first output block
-       the worst ramp went from 17.4 to 16.5 us and the worst dip from 20.2 to 16.9 us
-       (signoff sim startup and dip on 2222f3f with the new sink), 12 us still missed at
-       ss_hot and ff_hot for 3 and 10 us ramps and dips to 0.5 and 0.6 V. The row's 1 us
-       ramp on the second design: 12.07 us worst (ss_hot, signoff sim startup). ``make
-       corners`` was not rerun on the second design
+     - ``make corners``: startup at ramps of 1 to 100 us and dips to 0.3, 0.5 and 0.6 V at
+       the locked corners (doc/corners.md, make corners at 2de2682, the design of 8cf97fc)
+     - partly (F36, F37, F42): the start-up's sink in thick oxide (on the first output
+       block the worst ramp went from 17.4 to 16.5 us and the worst dip from 20.2 to
+       16.9 us). On the second design: the row's 1 us ramp 12.43 us worst (ss_hot); ramps
+       up to 19.2 us (ss_hot, 10 us ramp); dips up to 19.6 us except 25.6 us after 0.5 V
+       at ss_hot, over 20 us (pending dip_recovery: the timer is not reset when the loop
+       returns without a kick); X10's 12 us missed at ss_hot and ff_hot for 3 to 30 us
+       ramps and for most dips
    * - Y3
      - The mismatch record is three output blocks old
      - ``make mc`` with the test copy at tt and ff_hot
-     - open: ``make mc`` was not rerun; the CI run's mismatch rows (30 samples at tt) are
-       the only mismatch figures of the second design
+     - open: ``make mc`` now runs the test copy at tt (100 samples) and ff_hot (50), but
+       was not run to its end on the kept design (a run was stopped when the design
+       changed under it); the mismatch figures of the second design are the CI run's, 30
+       samples at tt: Iout sigma/mean 3.24 %, the test copy 0.59 % worst (8cf97fc)
    * - Z1
      - A well on the cascode's source removes nothing
      - the floor with 1 nF on the filtered gates (doc/attempts/psrr_1meg_floor_table.md)

@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (-?[\d.]+(?:e[-+]?\d+)?)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (-?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
 SHOWN = {
     "iout": ["iout_ua", "vnt_mv", "vd1_vb2_mv", "vsd_m5_mv"],
     "linereg": ["diout_pct", "iout_114_ua", "iout_132_ua"],

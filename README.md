@@ -156,10 +156,16 @@ the startup deck on this design (doc/design_review.rst, Z3): PD raised and relea
 before the bypass opens, and mode 11 held for 100 us, each recover within 5 % in 15.6 us
 at most.
 
-Recorded, not gated (doc/corners.md, doc/mc.md, doc/dvfs.md, with their runs): the
-crossed corners of `make corners`, the start-up outside the row's two ramps at the locked
-corners against the 12 us design target, the mismatch samples of `make mc`, and DVFS
-steps on the model; each file names the commit it was made at.
+Recorded, not gated (doc/corners.md, doc/mc.md, doc/dvfs.md, with their runs): every
+row met at the fifteen crossed corners of `make corners` (at commit 2de2682, the design of
+8cf97fc; line_reg 1.56 % worst at fs_cold_wcs, loop_pm 59.6 deg at ff_cold_hi); the
+start-up outside the row's two ramps at the locked corners, against the 12 us design
+target: ramps of 3 to 30 us take up to 19.2 us (ss_hot, 10 us ramp), dips of AVDD to 0.3
+and 0.6 V for 20 us up to 19.6 us, and a dip to 0.5 V 25.6 us at ss_hot, over the 20 us
+bound (signoff/pending, doc/failures.md F42); the mismatch samples of `make mc` (doc/mc.md
+is from b7232af, the first output block; not rerun on the second); DVFS steps on the
+model. Each file names the commit it was made at. Changes since 8cf97fc, the commit of
+the CI run, are documents only: the dip reset of 134889f was taken back in 2de2682.
 
 ## Measured margins at tt (core extracted)
 

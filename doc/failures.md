@@ -398,15 +398,20 @@ corners; the decks' windows moved after the later opening (29.3 us at ss_hot).
 With the pre-charge cut from the same, slower timer, it ran until 18 us at ss_hot, where
 its quarter-area sink (F34) holds IOUT about 3 % low and the loop still creeps: IOUT
 entered its band at 16.2 us (startup 15.25 us, signoff sim startup on commit a41b288).
-Fix: the pre-charge cut by a timer of its own at the former 45x45 um: 12.43 us; at
-32x32 um, once F42 held both timers in reset through dips, 12.28 us (ss_hot) and 8.36 us
-at ss_cold, where the sink's 5 % shortfall had held IOUT out of its band until the cut.
+Fix: the pre-charge cut by a timer of its own at the former 45x45 um: 12.43 us.
 
-## F42 After a dip to 0.5 V the bypass opened before the loop had recovered
-`make corners` on commit 4fb825a: after AVDD dipped to 0.5 V for 20 us, IOUT took 25.6 us
-to return within 5 % at ss_hot. The loop came back without a kick (PG stayed low through
-the dip and S high), so the timers were never reset; tm kept 0.55 V, and the bypass
-opened 9 us after the dip with IOUT 30 % low, which then recovered through the filter.
-Fix: both timers held reset while the re-mirror carries under about a twentieth of its
-current (XLN on nd against the weak XLP; off in PD): 17.0 us at ss_hot after 0.5 V and
-19.7 us after 0.6 V, the worst of the dips (signoff sim dip at ss_hot and ss_cold).
+## F42 After a dip to 0.5 V the bypass opens before the loop has recovered
+`make corners` on commit 4fb825a (the design of 8cf97fc): after AVDD dipped to 0.5 V for
+20 us, IOUT took 25.6 us to return within 5 % at ss_hot, over the 20 us that a recorded
+dip may take. The loop comes back without a kick (PG stays low through the dip and the
+start-up's S high), so the timers are never reset; tm keeps 0.55 V, and the bypass opens
+9 us after the dip with IOUT 30 % low, which then recovers through the filter (hand run
+of the dip deck). Tried on commit 134889f: both timers held reset while the re-mirror
+carries under a twentieth of its current (an NMOS on nd against a weak PMOS, off in PD):
+the dips came within 20 us (17.0 us after 0.5 V, 19.7 us after 0.6 V at ss_hot), but its
+clean-clone CI run ended SIGNOFF FAIL: at -40 C, 1.32 V the weak PMOS beat the sense, the
+bypass never opened and iout and linereg gave no figure, and the model bench found the
+bypass closed at its filter's operating point. A stronger sense (6u/24u against 0.15u/20u)
+kept the rows but no longer caught the 0.5 V dip (25.8 us) and still failed the model
+bench at ff_hot. Not fixed: the design stays at 8cf97fc's; a reset that needs no current
+threshold (from the supply itself, below about 0.9 V) is the next thing to try.

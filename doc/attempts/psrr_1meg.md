@@ -230,7 +230,8 @@ of AVDD's ripple at ss_cold (gm/I near 20 /V).
 Attempts 1 and 2 were run through every bench that a row reads at the four locked corners
 (`signoff sim signoff/dowref.toml iout linereg startup iq pd tcopy psrr loop top
 --samples 0 -D analog=COPY`, core extracted, 2026-12-25; margins with --schematic; model
-where named), COPY being analog/ with the attempt. Attempts 3 and 4 are the design of a
+at the four corners; the mismatch rows with `signoff sim ... iout tcopy --corner tt
+--samples 30`), COPY being analog/ with the attempt. Attempts 3 and 4 are the design of a
 commit, each run whole in a clean-clone CI run (`.ci/run`: `signoff run` on
 signoff/dowref.toml and signoff/dowref_core.toml at the four corners, the mismatch rows
 with 30 samples at tt, the faults).
@@ -269,15 +270,15 @@ is not measured apart.
 |---|---|---|---|---|---|
 | iout_range (6.5 to 14 uA) | 8.99 to 10.94 | 9.11 to 10.98 | 9.11 to 10.98 | 9.11 to 10.98 | 9.14 to 11.01 |
 | line_reg (2 %) | 1.36 (ss_hot) | 1.25 (ss_hot) | 1.27 (ss_hot) | 1.27 (ss_hot) | 1.26 (ss_hot) |
-| mismatch_sigma (5 %) | 3.26 % | not run | not run | 3.23 % | 3.24 % |
+| mismatch_sigma (5 %) | 3.26 % | 3.22 % | not run | 3.23 % | 3.24 % |
 | startup, 1 us ramp (20 us): tt / ss_cold / ss_hot / ff_hot | 4.42 / 1.46 / 11.80 / 12.17 | 7.39 / 11.15 / 11.88 / 7.52 | 6.44 / 8.79 / 12.07 / 7.18 | 6.70 / 8.96 / 12.74 / 7.40 | 6.58 / 11.95 / 12.43 / 7.45 |
 | iq (90 uA) | 79.35 | 79.47 | 79.47 | 79.47 | 79.49 |
 | pd_current (200 nA; 180 nA the design's own bound) | 171.2 | **184.3** | 149.1 | 151.1 | 151.1 |
 | test_copy (3 %) | 0.19 | 0.17 | 0.17 | 0.17 | 0.17 |
-| test_copy_mismatch (3 %, every sample) | 0.39 | not run | not run | **1.24** | 0.60 |
+| test_copy_mismatch (3 %, every sample) | 0.39 | **1.25** | not run (attempt 1's and 3's copies) | **1.24** | 0.60 |
 | top_function (0), IOUT at the load of route (1 %) | 0; 0.21 to 0.59 % | 0; 0.016 to 0.035 % | 0; 0.008 to 0.019 % | 0 | 0; 0.023 to 0.062 % |
 | loop_pm (45 deg) | 64.8 | 64.8 | 64.8 | 64.8 | 64.8 |
-| model_match (3 %) | 2.68 (ss_hot) | not run | 2.46 (ss_hot) | 2.69 (ss_hot) | 2.38 (ss_hot) |
+| model_match (3 %) | 2.68 (ss_hot) | 2.32 (ss_hot) | 2.46 (ss_hot) | 2.69 (ss_hot) | 2.38 (ss_hot) |
 | bypass opens (1 us ramp), tt / ss_hot | | 14.9 / 20.1 us | 14.3 / 19.2 us | 14.3 / 19.2 us | 14.3 / 19.2 us |
 
 Runs: attempt 2's figures from signoff sim iout, linereg, tcopy, iq, pd, loop, psrr and
@@ -287,7 +288,8 @@ its signoff sim run, its worst (12.74 us) from its CI run.
 
 Keeping rule: raise the worst corner by 20 dB or more with every binding row met and no
 row's margin shrunk by more than a tenth. Attempt 1 raises it by 18.0 dB and takes
-pd_current's margin from 28.8 to 15.7 nA: not kept. Attempt 2 passes the rule on its
+pd_current's margin from 28.8 to 15.7 nA and test_copy_mismatch's from 2.61 to 1.75 %:
+not kept. Attempt 2 passes the rule on its
 benches, but its mismatch rows were not run, and it shares attempt 3's copies. Attempt 3
 raises the worst corner by 26.6 dB, but its CI run found one sample of 30 with ATEST 1.24
 % off IOUT (0.39 % on the first design): test_copy_mismatch's margin shrank by a third,
@@ -295,7 +297,9 @@ from the thick-oxide copies' mismatch at the first design's area (480 um²). Att
 raises the worst corner by 25.7 dB (5.60 to 31.25) and keeps every margin within a tenth:
 the start's 7.83 us becomes 7.57, test_copy_mismatch's 2.61 % becomes 2.40, iout_range's
 3.06 uA below the upper limit becomes 2.99; line_reg, pd_current and model_match gain.
-It is kept.
+It is kept. Its timers were then resized (F40, F41; commit 8cf97fc), which leaves the
+rejection as it was and moves the start; a reset of the timers through dips (F42) was
+tried and taken back. The README quotes the CI run of 8cf97fc, the design as it stands.
 
 ### Why the row stays out of reach
 
