@@ -165,7 +165,9 @@ and 0.6 V for 20 us up to 19.6 us, and a dip to 0.5 V 25.6 us at ss_hot, over th
 bound (signoff/pending, doc/failures.md F42); the mismatch samples of `make mc` (doc/mc.md
 is from b7232af, the first output block; not rerun on the second); DVFS steps on the
 model. Each file names the commit it was made at. Changes since 8cf97fc, the commit of
-the CI run, are documents only: the dip reset of 134889f was taken back in 2de2682.
+the CI run, are documents and the recorded sweeps' scripts (flow/summary.py,
+flow/sweeps.mk), which `make test` does not run; the dip reset of 134889f was taken back
+in 2de2682.
 
 ## Measured margins at tt (core extracted)
 
