@@ -118,7 +118,8 @@ Magic's extraction of the drawn dowref_core and the other five blocks are schema
 the estimated wiring of analog/dowref_wires.spice (signoff's values.csv labels such a row
 "schematic", since part of it is). The output block is the second design (doc/attempts/
 psrr_1meg.md, "Second design"). The datasheet's characteristics table is written from
-this run.
+this run. Rerun on a clean clone of 5f9789e, whose changes since are documents and the
+recorded sweeps' scripts: 11 min 30 s, the same verdicts and the same table of rows.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
