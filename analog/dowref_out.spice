@@ -2,7 +2,7 @@
 * density; the copies take their gate PF from PO through two low-pass sections, so
 * that PG's ripple, which the loop cannot follow at 1 MHz, does not reach them. A timer from
 * a copy of the bias current holds a bypass across the sections through every start and
-* restart, with PF driven by a second diode, and opens it once the loop has settled.
+* restart, with a second diode on PO, and opens it once the loop has settled.
 .subckt dowref_out VDD VSS PG IOUT ATEST TEN TENB PD PDB FS FSB KS
 * half a unit, I/2; its VSD follows AVDD as the core's do
 XMH   nd    PG   VDD VDD sg13_lv_pmos w=10u l=8u
@@ -34,6 +34,7 @@ XR2P  p1    VSS  PF  VDD sg13_lv_pmos w=0.15u l=0.5u
 * its bottom plate on AVDD. Above the poles PF's ripple is C(PF to VSS) over C(PF):
 * 90x90 um of MIM (12 pF, over other devices when drawn) beside the copies' gates for
 * -57 dB at ss, -40 C; 127x127 um more held the start at ss, 125 C over its margin
+* 200 um2 on p1, 1000 um2 on PF: with the copies' gates they set the two poles
 XC1   VDD   p1   VDD VDD sg13_hv_pmos w=10u l=10u ng=2
 XC2a  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
 XC2b  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
@@ -72,6 +73,7 @@ XPPD  ppd   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * timers: I/80 from PG into C_T, reset in PD, in FS and while the start-up kicks; tm
 * opens the bypass, tm2 cuts the pre-charge
+* 0.5u/16u against the unit's 20u/8u: I/80, a tenth of a microamp
 XTI   tm    PG   VDD VDD sg13_lv_pmos w=0.5u l=16u
 * sized at ss, 125 C, where the loop settles slowest: at 45x45 um the bypass opened with
 * IOUT still 1.2 % from final there (0.02 % at tt)
@@ -120,7 +122,8 @@ XMNB  NG    NG   VSS VSS sg13_lv_nmos w=2u l=8u
 XMNS  VB    NG   VSS VSS sg13_lv_nmos w=2u l=8u
 * a unit at an eighth of its saturated current: VSD a fraction of the unit's VDSsat
 XMBT  YB    PG   VDD VDD sg13_lv_pmos w=20u l=8u ng=2
-* diode in strong inversion: W sets the split between copy and cascode
+* diode in strong inversion: W sets the split between copy and cascode; 1.8u for the
+* 24u/0.35u cascode, whose VSG is larger (3.35u with 160u/0.5u)
 XMBR  VB    VB   YB  VDD sg13_lv_pmos w=1.8u l=4u
 
 * PD and FS: PO lifted to VDD, PF with it through the bypass (closed while the timer is
@@ -130,14 +133,16 @@ XPOF  po    FSB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 XMSP  vq    PD   VB  VDD sg13_lv_pmos w=0.5u l=1u
 XMPU  VCP   PDB  VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 * VCP low-passed to AVDD: PG's ripple through the chain moved VCP, and the copies' VSD
-* with it (-7 dB of AVDD's ripple at ss_cold); bypassed with PF's sections
+* with it (-7 dB of AVDD's ripple at ss_cold); bypassed with PF's sections. Megohms of
+* NMOS at L 8u into 2.4 pF of MIM: -40 dB at ss_cold
 XRV   vq    VDD  VCP VSS sg13_lv_nmos w=0.15u l=8u
 XCV   VCP   VDD  cap_cmim w=40u l=40u
 XB4N  vq    byd  VCP VSS sg13_lv_nmos w=0.5u l=0.13u
 XB4P  vq    byg  VCP VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * ATEST's cascode gate VBG from a chain of its own, a copy of VB's: on VCP, KT's swing
-* at each load of route kicked IOUT's cascode gate by 60 mV
+* at each load of route kicked IOUT's cascode gate by 60 mV. At a quarter of the current
+* in narrow devices it missed VB by tens of mV and left the ATEST copy 28 mV over VDSsat
 XMNT  VBT   NG   VSS VSS sg13_lv_nmos w=2u l=8u
 XMBU  YT    PG   VDD VDD sg13_lv_pmos w=20u l=8u ng=2
 XMBS  VBT   VBT  YT  VDD sg13_lv_pmos w=1.8u l=4u
@@ -149,10 +154,12 @@ XCVT  VBG   VDD  cap_cmim w=40u l=40u
 XB5N  vr    byd  VBG VSS sg13_lv_nmos w=0.5u l=0.13u
 XB5P  vr    byg  VBG VDD sg13_lv_pmos w=0.5u l=0.13u
 * route off: the ATEST copy's current steered to VSS, so that copy and cascode never
-* switch (doc/failures.md). XMSW then sits at VSG near -0.5 V
+* switch; switched, their charge reached PO and IOUT moved 20 % at each load of route
+* (doc/failures.md). XMSW then sits at VSG near -0.5 V
 XMDN  KT    TENB kd  VSS sg13_lv_nmos w=1u l=0.5u
 * into a diode near the pin's level (VGS 0.5 V at I): KT moves by tens of mV at a load
 XMDD  kd    kd   ke  VSS sg13_lv_nmos w=3u l=1u
-* open in PD, where the cascodes are off
+* open in PD, where the cascodes are off; L 1u: at 0.5u it leaked 9 nA more at ff, 125 C,
+* at W/L 1/4 it starved the diode at ss, 125 C and IOUT moved 7 % at the load of route
 XMDE  ke    PDB  VSS VSS sg13_lv_nmos w=1u l=1u
 .ends dowref_out

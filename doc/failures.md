@@ -415,3 +415,11 @@ bypass closed at its filter's operating point. A stronger sense (6u/24u against 
 kept the rows but no longer caught the 0.5 V dip (25.8 us) and still failed the model
 bench at ff_hot. Not fixed: the design stays at 8cf97fc's; a reset that needs no current
 threshold (from the supply itself, below about 0.9 V) is the next thing to try.
+
+## F43 The settled windows started before five time constants after the opening
+The decks read IOUT from 60 to 80 us while the bypass, after the 10 us ramp of iout,
+linereg and tcopy, opened as late as 33.4 us at ss_hot (linereg gave no figure there on
+its first check) and later 46 us with the timer of F40; the filter's time constant
+reaches 7.6 us at ss_hot. Fix: the windows start 40 us or more after the latest opening
+(95 us in iout, linereg and tcopy, 75 us in psrr), and each deck gives no figure when the
+opening comes later than that.
