@@ -145,12 +145,13 @@ def fit_run(temp):
         "XMU du pg avp avp sg13_lv_pmos w=20u l=8u ng=2",
         "Vmu du vu 0",
         "Eu vu 0 vb2 0 1",
-        # the rest of the output block's gates on PG (XMH, XMBF, XMBU, XTI; XMBT is the
-        # probe's size)
+        # the rest of the output block's gates on PG (XMH, XMBF, XMBU, XTI, XTI2; XMBT is
+        # the probe's size)
         "XLH lh pg avp avp sg13_lv_pmos w=10u l=8u",
         "XLB lh pg avp avp sg13_lv_pmos w=2.5u l=8u",
         "XLU lh pg avp avp sg13_lv_pmos w=20u l=8u ng=2",
         "XLT lh pg avp avp sg13_lv_pmos w=0.5u l=16u",
+        "XLT2 lh pg avp avp sg13_lv_pmos w=0.5u l=16u",
         "Elh lh 0 vb2 0 1",
     ])
     folder = deck(f"fit at {temp:g} C", temp, body, ["i(Vmu)", "i(Va)", "v(avdd)"], tstop, RUN / f"fit_{temp:g}C")

@@ -7,7 +7,7 @@ package dowref_rnm_tt;
     localparam real DEAD_UP = 0.0, WN_UP = 1.126e6, PEAK_UP = 1.056;
     localparam real DEAD_PD = 0.0, WN_PD = 2.088e6, PEAK_PD = 1.327;
     localparam real DEAD_FS = 0.0, WN_FS = 6.711e6, PEAK_FS = 1.445;
-    localparam real T_OPEN = 13.43e-6, TAU1 = 1.745e-6, TAU2 = 0.0952e-6;
+    localparam real T_OPEN = 21.44e-6, TAU1 = 2.512e-6, TAU2 = 0.1259e-6;
 endpackage
 
 module dowref_rnm #(
