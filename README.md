@@ -119,7 +119,9 @@ the estimated wiring of analog/dowref_wires.spice (signoff's values.csv labels s
 "schematic", since part of it is). The output block is the second design (doc/attempts/
 psrr_1meg.md, "Second design"). The datasheet's characteristics table is written from
 this run. Rerun on a clean clone of 5f9789e, whose changes since are documents and the
-recorded sweeps' scripts: 11 min 30 s, the same verdicts and the same table of rows.
+recorded sweeps' scripts: 11 min 30 s, the same verdicts and the same table of rows; and
+on 7b53e4f (the model's tt defaults, the model bench's PG load, netlist comments): 10 min
+49 s, the same verdicts and rows (model_match's least 0.8767 % against 0.8765 %).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
