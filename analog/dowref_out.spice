@@ -71,8 +71,8 @@ XNPD  ppd   PDB  pp  VSS sg13_lv_nmos w=1u l=0.13u
 * holds ppd once cut: left floating it stopped a model bench run (F35)
 XPPD  ppd   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* timers: I/80 from PG into C_T, reset in PD, in FS and while the start-up kicks; tm
-* opens the bypass, tm2 cuts the pre-charge
+* timers: I/80 from PG into C_T, reset in PD, in FS, while the start-up kicks and in a
+* dip of AVDD; tm opens the bypass, tm2 cuts the pre-charge
 * 0.5u/16u against the unit's 20u/8u: I/80, a tenth of a microamp
 XTI   tm    PG   VDD VDD sg13_lv_pmos w=0.5u l=16u
 * sized at ss, 125 C, where the loop settles slowest: at 45x45 um the bypass opened with
@@ -88,6 +88,18 @@ XCT2  tm2   VSS  cap_cmim w=45u l=45u
 XTRP2 tm2   PD   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRF2 tm2   FS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRK2 tm2   KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* dip: the loop comes back from one without a kick, and with the timers charged the
+* bypass opened with IOUT 30 % low (F42). hd keeps AVDD's level through a diode; AVDD
+* some 0.4 V under it turns XDS on, and rd, at hd, resets both timers
+XDH   hd    hd   VDD hd  sg13_lv_pmos w=0.3u l=1u
+* 0.6 pF: hd sags 0.19 V over a dip to 0.6 V for 20 us at ss, 125 C
+XCH   hd    VSS  cap_cmim w=20u l=20u
+* L 2u: at 1u/0.13u its leakage added 3 nA in PD at ff, 125 C
+XDS   rd    VDD  hd  hd  sg13_lv_pmos w=0.3u l=2u
+* thick oxide, nearly off at an AVDD of 0.5 V, where XDS has to lift rd
+XDL   rd    VDD  VSS VSS sg13_hv_nmos w=0.3u l=4u
+XTRD  tm    rd   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XTRD2 tm2   rd   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * low trip (strong NMOS) on tm2, then two inverters for a sharp edge: tm2 rises at 40
 * mV/us. The four after the trips are thick oxide: thin ones leaked about 40 nA in PD at
 * ff, 125 C, and more at L 0.5u
