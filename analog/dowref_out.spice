@@ -112,6 +112,9 @@ XIBP  byab  ya   VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 XIBN  byab  ya   VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XIEP  bya   byab VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 XIEN  bya   byab VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+* bya's edge slowed as ya's: with the dip's reset added, the loop deck lost its timestep
+* at this edge at ss, -40 C with the capacitors' best corner
+XCYB  bya   VSS  cap_cmim w=4u l=4u
 * high trip (strong PMOS): byd falls later and opens the bypass
 XICP  yd    tm   VDD VDD sg13_lv_pmos w=1u l=0.13u
 XICN  yd    tm   VSS VSS sg13_lv_nmos w=0.15u l=2u

@@ -34,20 +34,30 @@ Vgnd   VSS 0 0
 .option rshunt=1e12 reltol=1e-3
 * Starting guesses for the operating point: the transient's last node voltages, set by
 * alterparam and reset; from fixed guesses some ss, 125 C samples of the extracted core
-* found no operating point (singular npn13G2 self-heating nodes)
+* found no operating point (singular npn13G2 self-heating nodes); the output block's
+* slow nodes too, since the dip's reset at ss_hot_hi and at ss_cold_capb
 .param ns_pg={vdd-0.64} ns_pgx={vdd-0.64} ns_vb1=0.65 ns_vb2=0.6 ns_d1=0.59 ns_nt=0.3 ns_nr=0.5 ns_ve=0
+.param ns_po=0 ns_nd=0 ns_pf=0 ns_p1=0 ns_vcp=0 ns_vbg=0 ns_tm=0 ns_tm2=0 ns_hd=0
 .nodeset v(pg)={ns_pg} v(pgx)={ns_pgx} v(vb1)={ns_vb1} v(vb2)={ns_vb2} v(d1)={ns_d1}
-+ v(nt)={ns_nt} v(nr)={ns_nr} v(ve)={ns_ve}
++ v(nt)={ns_nt} v(nr)={ns_nr} v(ve)={ns_ve} v(xout.po)={ns_po} v(xout.nd)={ns_nd}
++ v(xout.pf)={ns_pf} v(xout.p1)={ns_p1} v(xout.vcp)={ns_vcp} v(xout.vbg)={ns_vbg}
++ v(xout.tm)={ns_tm} v(xout.tm2)={ns_tm2} v(xout.hd)={ns_hd}
 * the break: Vi in series from the amplifier's output pgx to the gates pg, Ii into pgx
 Vi pgx pg dc 0 ac 1
 Ii 0 pgx dc 0 ac 0
 .control
 save i(Vio) v(pgx) i(Vi) v(pg) v(vb1) v(vb2) v(d1) v(nt) v(nr) v(ve)
++ v(xout.po) v(xout.nd) v(xout.pf) v(xout.p1) v(xout.vcp) v(xout.vbg) v(xout.tm)
++ v(xout.tm2) v(xout.hd)
 tran 50n 60u uic
 meas tran itr avg i(Vio) from=50u to=60u
 set itr_s = "$&itr"
 foreach n pg pgx vb1 vb2 d1 nt nr ve
   let vend = v($n)[length(v($n)) - 1]
+  alterparam ns_$n = $&vend
+end
+foreach n po nd pf p1 vcp vbg tm tm2 hd
+  let vend = v(xout.$n)[length(v(xout.$n)) - 1]
   alterparam ns_$n = $&vend
 end
 reset
