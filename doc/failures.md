@@ -413,8 +413,15 @@ clean-clone CI run ended SIGNOFF FAIL: at -40 C, 1.32 V the weak PMOS beat the s
 bypass never opened and iout and linereg gave no figure, and the model bench found the
 bypass closed at its filter's operating point. A stronger sense (6u/24u against 0.15u/20u)
 kept the rows but no longer caught the 0.5 V dip (25.8 us) and still failed the model
-bench at ff_hot. Not fixed: the design stays at 8cf97fc's; a reset that needs no current
-threshold (from the supply itself, below about 0.9 V) is the next thing to try.
+bench at ff_hot; the design went back to 8cf97fc's. Fix (commit 54a0e33): a reset from
+the supply itself. hd holds AVDD's level through a PMOS diode on 0.6 pF of MIM; once AVDD
+falls some 0.4 V under hd, a PMOS with its gate on AVDD lifts rd to hd, and rd resets
+both timers, so the loop returns with the bypass closed and the pre-charge on. The
+pull-down on rd is thick oxide, nearly off at an AVDD of 0.5 V. It needs no current
+threshold, so nothing at -40 C, 1.32 V moves. Hand runs of the dip deck at ss_hot: 16.9
+us after 0.5 V (tm reset to 0.2 mV), 19.6 us after 0.6 V; at ss_cold, 1.14 V, hd sits
+0.28 V under AVDD and the 0.6 V dip does not trip it (14.2 us, as before). At 1u/0.13u
+the sensing PMOS leaked 3 nA in PD at ff_hot (pd_current 154.4 nA); at 0.3u/2u 151.5 nA.
 
 ## F43 The settled windows started before five time constants after the opening
 The decks read IOUT from 60 to 80 us while the bypass, after the 10 us ramp of iout,
@@ -423,3 +430,18 @@ its first check) and later 46 us with the timer of F40; the filter's time consta
 reaches 7.6 us at ss_hot. Fix: the windows start 40 us or more after the latest opening
 (95 us in iout, linereg and tcopy, 75 us in psrr), and each deck gives no figure when the
 opening comes later than that.
+
+## F44 The loop deck after the dip's reset
+`make corners` on commit 54a0e33: the loop deck gave no figure at ss_cold_capb (timestep
+too small at 20.04 us, as bya fell and cut the pre-charge, an npn13G2 of the core named);
+copies of that run, stopped at 21 us, ran past the edge with 8cf97fc's dowref_out and
+with a hold capacitor on hd 10 % larger, so the stop rode on the netlist's numerics at a
+sharp edge. With bya's edge slowed by
+a 4x4 um MIM (as ya's, F35), the transient passed and the operating point at
+ss_hot_hi failed instead (singular matrix at the core's npn13G2; the guesses covered the
+core's nodes only). Fix (commit 8c90b4a): XCYB on bya, and the deck also takes the output
+block's slow nodes (PO, nd, PF, p1, VCP, VBG, both timers, hd) from the transient's end as
+guesses. The loop deck at the fifteen crossed and the four locked corners, on the files of
+8c90b4a, then gave a figure at each: 59.6 to 80.1 deg, the locked four as in the CI run of
+8cf97fc.
+
