@@ -35,7 +35,7 @@ Vgnd   VSS 0 0
 * Starting guesses for the operating point: the transient's last node voltages, set by
 * alterparam and reset; from fixed guesses some ss, 125 C samples of the extracted core
 * found no operating point (singular npn13G2 self-heating nodes); the output block's
-* slow nodes too, since the dip's reset at ss_hot_hi and at ss_cold_capb
+* slow nodes as well: without them ss_hot_hi found none after the dip's reset (F44)
 .param ns_pg={vdd-0.64} ns_pgx={vdd-0.64} ns_vb1=0.65 ns_vb2=0.6 ns_d1=0.59 ns_nt=0.3 ns_nr=0.5 ns_ve=0
 .param ns_po=0 ns_nd=0 ns_pf=0 ns_p1=0 ns_vcp=0 ns_vbg=0 ns_tm=0 ns_tm2=0 ns_hd=0
 .nodeset v(pg)={ns_pg} v(pgx)={ns_pgx} v(vb1)={ns_vb1} v(vb2)={ns_vb2} v(d1)={ns_d1}

@@ -225,14 +225,15 @@ design target, not a row, with its figures).
    * - Y2
      - The start is slow at the hot corners, and slowest after dips
      - ``make corners``: startup at ramps of 1 to 100 us and dips to 0.3, 0.5 and 0.6 V at
-       the locked corners (doc/corners.md, make corners at 2de2682, the design of 8cf97fc)
-     - partly (F36, F37, F42): the start-up's sink in thick oxide (on the first output
+       the locked corners (doc/corners.md, make corners at 8c90b4a)
+     - partly (F36, F37, F42, F44): the start-up's sink in thick oxide (on the first output
        block the worst ramp went from 17.4 to 16.5 us and the worst dip from 20.2 to
-       16.9 us). On the second design: the row's 1 us ramp 12.43 us worst (ss_hot); ramps
-       up to 19.2 us (ss_hot, 10 us ramp); dips up to 19.6 us except 25.6 us after 0.5 V
-       at ss_hot, over 20 us (pending dip_recovery: the timer is not reset when the loop
-       returns without a kick); X10's 12 us missed at ss_hot and ff_hot for 3 to 30 us
-       ramps and for most dips
+       16.9 us); on the second design both timers reset in a dip of AVDD from a held copy
+       of its level (F42). Every ramp and dip within 20 us: ramps up to 19.19 us (ss_hot,
+       10 us ramp), dips up to 19.61 us (ss_hot, 0.6 V; 0.5 V went from 25.6 to 16.9 us).
+       X10's 12 us is missed at ss_hot, ff_hot and ss_cold for 3 to 30 us ramps and for 9
+       of the 12 dips: the loop's own climb (F37), whose remedy, a slew boost in the
+       amplifier, is not built
    * - Y3
      - The mismatch record is three output blocks old
      - ``make mc`` with the test copy at tt and ff_hot
