@@ -237,10 +237,11 @@ design target, not a row, with its figures).
    * - Y3
      - The mismatch record is three output blocks old
      - ``make mc`` with the test copy at tt and ff_hot
-     - open: ``make mc`` now runs the test copy at tt (100 samples) and ff_hot (50), but
-       was not run to its end on the kept design (a run was stopped when the design
-       changed under it); the mismatch figures of the second design are the CI run's, 30
-       samples at tt: Iout sigma/mean 3.24 %, the test copy 0.59 % worst (8cf97fc)
+     - closed: doc/mc.md from make mc at 39ad247 (the design of 8c90b4a), every sample
+       with a figure: Iout sigma/mean 3.55 % over 100 at tt (95 % interval 3.12 to
+       4.13 %), 2.80 to 3.82 % at the other three corners; the test copy 0.65 % worst of
+       100 samples at tt and of 50 at ff_hot, ATEST at 0.4 and 0.7 V; start 12.48 us
+       worst of 50 at ss_hot; phase margin 62.7 deg worst of 50 at ss_hot
    * - Z1
      - A well on the cascode's source removes nothing
      - the floor with 1 nF on the filtered gates (doc/attempts/psrr_1meg_floor_table.md)
