@@ -65,11 +65,11 @@ XB3P  ppd   byab po  VDD sg13_lv_pmos w=1u l=0.13u
 * start (13.0 us with XND's size); it sinks about 5 % short at ss, -40 C until the cut
 XNP   pp    nng  VSS VSS sg13_lv_nmos w=12u l=48u ng=1
 XS2   nng   bya  nd  VSS sg13_lv_nmos w=0.5u l=0.13u
-XNGD  nng   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNGD  nng   bye  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * cut in PD; 1u, since 2u leaked 12 nA at ff, 125 C
 XNPD  ppd   PDB  pp  VSS sg13_lv_nmos w=1u l=0.13u
 * holds ppd once cut: left floating it stopped a model bench run (F35)
-XPPD  ppd   byab VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPPD  ppd   bye  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * timers: I/80 from PG into C_T, reset in PD, in FS, while the start-up kicks and in a
 * dip of AVDD; tm opens the bypass, tm2 cuts the pre-charge
@@ -115,6 +115,10 @@ XIEN  bya   byab VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 * bya's edge slowed as ya's: with the dip's reset added, the loop deck lost its timestep
 * at this edge at ss, -40 C with the capacitors' best corner
 XCYB  bya   VSS  cap_cmim w=4u l=4u
+* bye rises once bya is down, and the pull-downs of ppd and nng wait for it: on byab,
+* XPPD pulled PO 40 mV down through XB3 before it opened, and IOUT rose 3.4 % at tt
+XIGP  bye   bya  VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XIGN  bye   bya  VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 * high trip (strong PMOS): byd falls later and opens the bypass
 XICP  yd    tm   VDD VDD sg13_lv_pmos w=1u l=0.13u
 XICN  yd    tm   VSS VSS sg13_lv_nmos w=0.15u l=2u

@@ -41,6 +41,9 @@ Cw_nng   xout.nng  VSS 3f
 Cw_ya    xout.ya   VSS 2f
 Cw_yd    xout.yd   VSS 2f
 Cw_ppd   xout.ppd  VSS 3f
+Cw_bye   xout.bye  VSS 2f
+Cw_hd    xout.hd   VSS 3f
+Cw_rd    xout.rd   VSS 3f
 Cw_xo    xout.xo   VSS 8f
 Cw_xt    xout.xt   VSS 8f
 Cw_vcp   xout.vcp  VSS 10f

@@ -445,3 +445,13 @@ guesses. The loop deck at the fifteen crossed and the four locked corners, on th
 8c90b4a, then gave a figure at each: 59.6 to 80.1 deg, the locked four as in the CI run of
 8cf97fc.
 
+
+## F45 With bya slowed, the pre-charge's cut lifted IOUT 4 %
+The clean-clone CI run of df38392 (XCYB on bya, F44) passed, but the start's peak over
+the final current read 1.0344 at tt and 1.0396 at ss_cold on a 1 us ramp, and 1.040 after
+FS in top at ss_cold, against 1.0006 at most before. Hand run of the startup deck at tt:
+the peak came at the cut, 9.04 us: byab rose and XPPD pulled ppd to VSS while bya, now
+tens of ns slow, still held XB3 closed, so PO fell 40 mV and PF with it through the closed
+bypass. Fix: the pull-downs of ppd and nng (XPPD, XNGD) on bye, an inverter of bya, which
+rises only once bya is down. Peaks 1.0006 at most in startup and top at the four corners
+(signoff sim of startup and top on the working tree).
