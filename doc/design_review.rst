@@ -6,12 +6,13 @@ the review of the plan (R1 to R9), the second review of the plan (cases 1 to 3),
 review of the first cut (V1 to V7), the review of the plan for the drawn core (W1 to W5)
 the review of the built specification (X1 to X11) and the review of the plan for the
 second output design (Y1 to Y3, Z1 to Z5), whose rows cite the clean-clone CI run of
-commit 8cf97fc (11 min 39 s, both configurations SIGNOFF PASS). "CI run" in rows R to W is the
+commit 70efe2f (11 min 19 s, both configurations SIGNOFF PASS; the second output block
+with the timers' reset in a dip of AVDD). "CI run" in rows R to W is the
 clean-clone run of ``.ci/run`` of commit 603d26a (``signoff run`` on signoff/dowref.toml
 at tt, ss_cold, ss_hot and ff_hot with dowref_core extracted, and on
-signoff/dowref_core.toml); "new CI run" in rows X is the clean-clone run that the README
-quotes now, commit eb96c27, 14 min 27 s, both configurations SIGNOFF PASS. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
-doc/mc.md with their runs. Failure notes F1 to F41 are in doc/failures.md. Status:
+signoff/dowref_core.toml); "new CI run" in rows X is the clean-clone run of
+commit eb96c27, 14 min 27 s, both configurations SIGNOFF PASS. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
+doc/mc.md with their runs. Failure notes F1 to F45 are in doc/failures.md. Status:
 closed (the named run shows it), partly, open (listed in signoff/pending), recorded (a
 design target, not a row, with its figures).
 
@@ -225,15 +226,15 @@ design target, not a row, with its figures).
    * - Y2
      - The start is slow at the hot corners, and slowest after dips
      - ``make corners``: startup at ramps of 1 to 100 us and dips to 0.3, 0.5 and 0.6 V at
-       the locked corners (doc/corners.md, make corners at 8c90b4a)
-     - partly (F36, F37, F42, F44): the start-up's sink in thick oxide (on the first output
-       block the worst ramp went from 17.4 to 16.5 us and the worst dip from 20.2 to
-       16.9 us); on the second design both timers reset in a dip of AVDD from a held copy
-       of its level (F42). Every ramp and dip within 20 us: ramps up to 19.19 us (ss_hot,
-       10 us ramp), dips up to 19.61 us (ss_hot, 0.6 V; 0.5 V went from 25.6 to 16.9 us).
-       X10's 12 us is missed at ss_hot, ff_hot and ss_cold for 3 to 30 us ramps and for 9
-       of the 12 dips: the loop's own climb (F37), whose remedy, a slew boost in the
-       amplifier, is not built
+       the locked corners (doc/corners.md, make corners at b4f8976, the design of 70efe2f)
+     - partly (F36, F37, F42, F44, F45): the start-up's sink in thick oxide (on the first
+       output block the worst ramp went from 17.4 to 16.5 us and the worst dip from 20.2
+       to 16.9 us); on the second design both timers reset in a dip of AVDD from a held
+       copy of its level (F42). Every ramp and dip within 20 us: ramps up to 19.21 us
+       (ss_hot, 10 us ramp), dips up to 19.63 us (ss_hot, 0.6 V; 0.5 V went from 25.6 to
+       16.9 us). X10's 12 us is missed at ss_hot and ff_hot for 3 to 30 us ramps (and
+       12.57 us for ss_hot's 1 us ramp) and for 7 of the 12 dips: the loop's own climb
+       (F37), whose remedy, a slew boost in the amplifier, is not built
    * - Y3
      - The mismatch record is three output blocks old
      - ``make mc`` with the test copy at tt and ff_hot
@@ -251,7 +252,7 @@ design target, not a row, with its figures).
    * - Z2
      - Above its pole the filtered gate is a capacitive divider
      - psrr prints PF's ripple against AVDD (vsg_pf_1meg_db) at every corner
-     - closed as a measurement: -57.4 dB at ss_cold (CI run of 8cf97fc) with 12 pF of MIM
+     - closed as a measurement: -57.4 dB at ss_cold (CI run of 70efe2f) with 12 pF of MIM
        to AVDD, thick-oxide capacitors and the copies' gates, every capacitor
        AVDD-referred, PF's 15 fF of wiring kept to VSS; what that leaves the row in
        doc/attempts/psrr_1meg.md (Second design)
@@ -261,12 +262,12 @@ design target, not a row, with its figures).
      - closed: pre-charge at twice PO's current while the bypass is closed (F26 to F28,
        F34); FS/FSB into dowref_out, PO pulled to AVDD in PD and FS (PF with it through
        the closed bypass); top 0 mode errors at the four corners, IOUT 0.26 to 8.8 nA in
-       mode 11 (CI run of 8cf97fc). Edge cases, hand runs of the startup deck on
-       8cf97fc's design with DVDD up, at the four corners: PD raised at 5 us, while the
+       mode 11 (CI run of 70efe2f). Edge cases, hand runs of the startup deck on
+       70efe2f's design with DVDD up, at the four corners: PD raised at 5 us, while the
        bypass is closed, and released at 10 us, before it opens: IOUT 1.3 to 5.4 nA in PD,
-       within 5 % 5.8 (tt) to 14.7 us (ss_hot) after the release, the bypass reopened
+       within 5 % 5.8 (tt) to 14.8 us (ss_hot) after the release, the bypass reopened
        21.5 to 29.7 us after it; mode 11 (FS and TSEL) held 100 us and released to 10:
-       IOUT and ATEST 9.2 nA at most while 11 stands, IOUT within 5 % 7.3 to 15.6 us
+       IOUT and ATEST 9.2 nA at most while 11 stands, IOUT within 5 % 7.3 to 15.7 us
        after the release, 20 us after it within 1.6 % of normal mode and ATEST within
        0.12 % of IOUT
    * - Z4
@@ -275,9 +276,10 @@ design target, not a row, with its figures).
        windows start less than 40 us after it; psrr with a bypass that never opens
        (tests/cases/psrr_closed.sp); hand runs of the startup deck for the residual
      - closed (F40): IOUT within 0.064 % of final before the opening and 0.036 % of step
-       at it, at most 0.09 % at the four corners (hand runs on 8cf97fc's design); openings
-       22.3 to 29.3 us after a 1 us ramp and by 46 us after a 10 us ramp, the filter's
-       time constant 7.6 us at worst (ss_hot; CI run of 8cf97fc); windows from 75 us
+       at it, at most 0.09 % at the four corners (hand runs on 8cf97fc's design; on
+       70efe2f's, 0.073 % before and 0.032 % at it); openings 22.3 to 29.3 us after a 1 us
+       ramp and by 46 us after a 10 us ramp, the filter's
+       time constant 7.6 us at worst (ss_hot; CI run of 70efe2f); windows from 75 us
        (psrr) and 95 us (iout, linereg, tcopy); the model's window and poles fitted from
        a dowref_out run (F38). top's windows were not moved: its checks allow 1 % or more
    * - Z5
@@ -285,7 +287,7 @@ design target, not a row, with its figures).
      - margins at ss_cold, 1.14 V; line_reg
      - closed (F30): XND and XNC at W/L 1/4, L 96u; XNC 97 mV over VDSsat at ss_cold
        (signoff sim margins --schematic); line_reg 1.26 % worst (ss_hot, CI run of
-       8cf97fc) against 1.36 % on the first design
+       70efe2f) against 1.36 % on the first design
 
 Checked and not adopted in the review of the plan: mismatch at every corner. The
 specification names typical; ``make mc`` records the samples at every locked corner

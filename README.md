@@ -108,34 +108,31 @@ corner: `signoff sim signoff/dowref.toml BENCH --corner tt`.
 
 ## Results
 
-Run: clean-clone CI of commit 8cf97fc, 2026-12-25 (`.ci/run` with an empty HOME: `make
+Run: clean-clone CI of commit 70efe2f, 2026-12-26 (`.ci/run` with an empty HOME: `make
 test`, then `signoff run` on signoff/dowref.toml and signoff/dowref_core.toml at tt,
-ss_cold, ss_hot and ff_hot; 11 min 39 s on 8 cores, none of them busy with other runs).
+ss_cold, ss_hot and ff_hot; 11 min 19 s on 8 cores, none of them busy with other runs).
 Both configurations end **SIGNOFF PASS**: dowref.toml with 15 of 15 rows met, the
 stretch row printed and not met, and the faults C1, C2 and D1 caught; dowref_core.toml
 with DRC 0, LVS match, its row met and fault L1 caught. In every analog row the core is
 Magic's extraction of the drawn dowref_core and the other five blocks are schematic, with
 the estimated wiring of analog/dowref_wires.spice (signoff's values.csv labels such a row
 "schematic", since part of it is). The output block is the second design (doc/attempts/
-psrr_1meg.md, "Second design"). The datasheet's characteristics table is written from
-this run. Rerun on a clean clone of 5f9789e, whose changes since are documents and the
-recorded sweeps' scripts: 11 min 30 s, the same verdicts and the same table of rows; and
-on 7b53e4f (the model's tt defaults, the model bench's PG load, netlist comments): 10 min
-49 s, the same verdicts and rows (model_match's least 0.8767 % against 0.8765 %).
+psrr_1meg.md, "Second design") with the timers' reset in a dip of AVDD (doc/failures.md,
+F42, F44, F45). The datasheet's characteristics table is written from this run.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
 | iout_range | 6.5 to 14 uA | 9.14 to 11.01 uA | least at ss_hot, -40 C, 1.14 V | met (core extracted) |
 | line_reg | ≤ 2 % | 1.26 % worst (tt 0.45, ss_cold 0.09, ff_hot 1.19) | ss_hot | met (core extracted) |
 | mismatch_sigma | ≤ 5 % | 3.24 % | tt, 30 samples | met (core extracted) |
-| startup | ≤ 20 us | 12.43 us worst (1 us ramps: tt 6.58, ss_cold 11.94, ff_hot 7.41; 100 us ramps 0) | ss_hot, 1 us ramp | met (core extracted) |
+| startup | ≤ 20 us | 12.57 us worst (1 us ramps: tt 6.58, ss_cold 8.59, ff_hot 7.47; 100 us ramps 0) | ss_hot, 1 us ramp | met (core extracted) |
 | iq | ≤ 90 uA | 79.49 uA (the ATEST copy's 10 uA steered to VSS while the route is off, F23) | tt, 1.2 V, 27 C | met (core extracted) |
-| pd_current | ≤ 200 nA | 151.3 nA | ff_hot, 125 C | met (core extracted) |
+| pd_current | ≤ 200 nA | 151.6 nA | ff_hot, 125 C | met (core extracted) |
 | test_copy | ≤ 3 % | 0.17 % worst | ff_hot, ATEST 0.7 V | met (core extracted) |
-| test_copy_mismatch | ≤ 3 % every sample | 0.59 % worst | tt, 30 samples, ATEST 0.4 V | met (core extracted) |
+| test_copy_mismatch | ≤ 3 % every sample | 0.60 % worst | tt, 30 samples, ATEST 0.4 V | met (core extracted) |
 | top_function | 0 mode errors | 0 (the load of 10 from 00 moves IOUT by 0.023 to 0.062 %) | every corner | met (core extracted) |
 | loop_pm | ≥ 45 deg | 64.8 deg worst (tt 72.7, ss_cold 79.4, ff_hot 77.5) | ss_hot | met (core extracted) |
-| model_match | ≤ 3 % | 2.32 % worst (tt 0.88, ss_cold 1.03, ff_hot 1.16) | ss_hot, 20 us after a restart | met (core extracted) |
+| model_match | ≤ 3 % | 2.32 % worst (tt 0.88, ss_cold 1.02, ff_hot 1.16) | ss_hot, 20 us after a restart | met (core extracted) |
 | tmode_bench | 0 failed checks | 0 | once | met |
 | tmode_reset | 0 unknown outputs | 0 | once | met |
 | flow_violations | 0 | 0 (routing, antenna, the platform's KLayout DRC without whole-chip density) | once | met |
@@ -143,34 +140,31 @@ on 7b53e4f (the model's tt defaults, the model bench's PG load, netlist comments
 | psrr_1meg (stretch) | ≥ 40 dB | 31.37 dB worst (tt 34.02, ss_hot 35.23, ff_hot 33.76); least from 1 kHz to 10 MHz 8.87 dB (ss_cold, 89 kHz) | ss_cold | not met (pending; seven attempts in doc/attempts/psrr_1meg.md) |
 | core_iout (dowref_core.toml) | 6.5 to 14 uA | 9.19 to 10.43 uA | least at ss_cold | met (core extracted) |
 
-Faults, same run: C1 (dowref_amp's PG pull-up on FSB) caught by pd_current, 1070.2 nA;
+Faults, same run: C1 (dowref_amp's PG pull-up on FSB) caught by pd_current, 1070.6 nA;
 C2 (dowref_out's PO diode 264u instead of 240u) caught by model_match, 10.6 to 12.5 % at
 the four corners; D1 (the controller's reset synchroniser one stage short) caught by
 tmode_bench, 12 failed checks; L1 (the pair's gate bars on VB2) caught by LVS.
 
 The output block's bypass, same run (psrr, 1 us ramp): it opens at 22.3 us at tt, 23.5
-at ss_cold, 29.3 at ss_hot and 27.6 at ff_hot, and by 46 us after the 10 us ramps of
+at ss_cold, 29.3 at ss_hot and 27.8 at ff_hot, and by 46 us after the 10 us ramps of
 iout, linereg and tcopy, whose windows start 40 us or more after it; the filter's time
-constant is 2.7, 2.1, 7.6 and 4.8 us; PF follows AVDD's ripple at 1 MHz within -57.4 dB
+constant is 2.7, 2.1, 7.6 and 4.9 us; PF follows AVDD's ripple at 1 MHz within -57.4 dB
 at ss_cold (PO -38.7 dB, VCP -39.8 dB). The peak of IOUT over its final value (startup
-and top): 1.0005 at most on power-up, after power-down and after the forced start. With
+and top): 1.0006 at most on power-up, after power-down and after the forced start. With
 the route off, ATEST passes 6.4 nA at most (tcopy, ff_hot, pin at 0.4 V). Hand runs of
-the startup deck on this design (doc/design_review.rst, Z3): PD raised and released
-before the bypass opens, and mode 11 held for 100 us, each recover within 5 % in 15.6 us
-at most.
+the startup deck on the design of 70efe2f (doc/design_review.rst, Z3): PD raised and
+released before the bypass opens, and mode 11 held for 100 us, each recover within 5 % in
+15.7 us at most.
 
 Recorded, not gated (doc/corners.md, doc/mc.md, doc/dvfs.md, with their runs): every
-row met at the fifteen crossed corners of `make corners` (at commit 2de2682, the design of
-8cf97fc; line_reg 1.56 % worst at fs_cold_wcs, loop_pm 59.6 deg at ff_cold_hi); the
+row met at the fifteen crossed corners of `make corners` (at b4f8976, the design of
+70efe2f; line_reg 1.56 % worst at fs_cold_wcs, loop_pm 59.6 deg at ff_cold_hi); the
 start-up outside the row's two ramps at the locked corners, against the 12 us design
-target: ramps of 3 to 30 us take up to 19.2 us (ss_hot, 10 us ramp), dips of AVDD to 0.3
-and 0.6 V for 20 us up to 19.6 us, and a dip to 0.5 V 25.6 us at ss_hot, over the 20 us
-bound (signoff/pending, doc/failures.md F42); the mismatch samples of `make mc` (doc/mc.md
-is from b7232af, the first output block; not rerun on the second); DVFS steps on the
-model. Each file names the commit it was made at. Changes since 8cf97fc, the commit of
-the CI run, are documents and the recorded sweeps' scripts (flow/summary.py,
-flow/sweeps.mk), which `make test` does not run; the dip reset of 134889f was taken back
-in 2de2682.
+target: every ramp and dip within the 20 us bound, ramps of 3 to 30 us up to 19.21 us
+(ss_hot, 10 us ramp), dips of AVDD to 0.3, 0.5 and 0.6 V for 20 us up to 19.63 us (ss_hot,
+0.6 V); the mismatch samples of `make mc`, the test copy at tt and
+ff_hot among them; DVFS steps on the model. Each file names the commit it was made at;
+their figures are quoted in doc/design_review.rst (Y2, Y3).
 
 ## Measured margins at tt (core extracted)
 
