@@ -238,10 +238,10 @@ design target, not a row, with its figures).
    * - Y3
      - The mismatch record is three output blocks old
      - ``make mc`` with the test copy at tt and ff_hot
-     - closed: doc/mc.md from make mc at 39ad247 (the design of 8c90b4a), every sample
+     - closed: doc/mc.md from make mc at b4f8976 (the design of 70efe2f), every sample
        with a figure: Iout sigma/mean 3.55 % over 100 at tt (95 % interval 3.12 to
-       4.13 %), 2.80 to 3.82 % at the other three corners; the test copy 0.65 % worst of
-       100 samples at tt and of 50 at ff_hot, ATEST at 0.4 and 0.7 V; start 12.48 us
+       4.13 %), 2.80 to 3.82 % at the other three corners; the test copy 0.64 % worst of
+       100 samples at tt and of 50 at ff_hot, ATEST at 0.4 and 0.7 V; start 12.99 us
        worst of 50 at ss_hot; phase margin 62.7 deg worst of 50 at ss_hot
    * - Z1
      - A well on the cascode's source removes nothing

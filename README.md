@@ -162,9 +162,9 @@ row met at the fifteen crossed corners of `make corners` (at b4f8976, the design
 start-up outside the row's two ramps at the locked corners, against the 12 us design
 target: every ramp and dip within the 20 us bound, ramps of 3 to 30 us up to 19.21 us
 (ss_hot, 10 us ramp), dips of AVDD to 0.3, 0.5 and 0.6 V for 20 us up to 19.63 us (ss_hot,
-0.6 V); the mismatch samples of `make mc`, the test copy at tt and
-ff_hot among them; DVFS steps on the model. Each file names the commit it was made at;
-their figures are quoted in doc/design_review.rst (Y2, Y3).
+0.6 V); `make mc` (at b4f8976): Iout sigma/mean 3.55 % over 100 samples at tt, the test
+copy 0.64 % worst at tt and ff_hot; DVFS steps on the model. Each file names the commit
+it was made at; doc/design_review.rst (Y2, Y3) quotes more of their figures.
 
 ## Measured margins at tt (core extracted)
 
