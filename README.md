@@ -118,7 +118,9 @@ Magic's extraction of the drawn dowref_core and the other five blocks are schema
 the estimated wiring of analog/dowref_wires.spice (signoff's values.csv labels such a row
 "schematic", since part of it is). The output block is the second design (doc/attempts/
 psrr_1meg.md, "Second design") with the timers' reset in a dip of AVDD (doc/failures.md,
-F42, F44, F45). The datasheet's characteristics table is written from this run.
+F42, F44, F45). The datasheet's characteristics table is written from this run. Rerun
+on a clean clone of 5136637, whose changes since are documents and figures: 11 min 3 s,
+the same verdicts and the same table of rows.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
