@@ -91,6 +91,7 @@ XTRK2 tm2   KS   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * dip: the loop comes back from one without a kick, and with the timers charged the
 * bypass opened with IOUT 30 % low (F42). hd keeps AVDD's level through a diode; AVDD
 * some 0.4 V under it turns XDS on, and rd, at hd, resets both timers
+* small: it carries only hd's leakage, and its drop sets where the dip trips
 XDH   hd    hd   VDD hd  sg13_lv_pmos w=0.3u l=1u
 * 0.6 pF: hd sags 0.19 V over a dip to 0.6 V for 20 us at ss, 125 C
 XCH   hd    VSS  cap_cmim w=20u l=20u
@@ -98,6 +99,7 @@ XCH   hd    VSS  cap_cmim w=20u l=20u
 XDS   rd    VDD  hd  hd  sg13_lv_pmos w=0.3u l=2u
 * thick oxide, nearly off at an AVDD of 0.5 V, where XDS has to lift rd
 XDL   rd    VDD  VSS VSS sg13_hv_nmos w=0.3u l=4u
+* as XTRP: tm at 0.2 mV 4 us into a dip to 0.5 V at ss, 125 C
 XTRD  tm    rd   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XTRD2 tm2   rd   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * low trip (strong NMOS) on tm2, then two inverters for a sharp edge: tm2 rises at 40

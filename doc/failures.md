@@ -434,24 +434,23 @@ opening comes later than that.
 ## F44 The loop deck after the dip's reset
 `make corners` on commit 54a0e33: the loop deck gave no figure at ss_cold_capb (timestep
 too small at 20.04 us, as bya fell and cut the pre-charge, an npn13G2 of the core named);
-copies of that run, stopped at 21 us, ran past the edge with 8cf97fc's dowref_out and
-with a hold capacitor on hd 10 % larger, so the stop rode on the netlist's numerics at a
-sharp edge. With bya's edge slowed by
-a 4x4 um MIM (as ya's, F35), the transient passed and the operating point at
-ss_hot_hi failed instead (singular matrix at the core's npn13G2; the guesses covered the
-core's nodes only). Fix (commit 8c90b4a): XCYB on bya, and the deck also takes the output
-block's slow nodes (PO, nd, PF, p1, VCP, VBG, both timers, hd) from the transient's end as
-guesses. The loop deck at the fifteen crossed and the four locked corners, on the files of
-8c90b4a, then gave a figure at each: 59.6 to 80.1 deg, the locked four as in the CI run of
-8cf97fc.
-
+copies of that run, stopped at 21 us, ran past the edge with 8cf97fc's dowref_out and with
+a hold capacitor on hd 10 % larger, so the stop rode on the netlist's numerics at a sharp
+edge. With bya's edge slowed by a 4x4 um MIM (as ya's, F35), the transient passed and the
+operating point at ss_hot_hi failed instead (singular matrix at the core's npn13G2; the
+guesses covered the core's nodes only). Fix (commit 8c90b4a): XCYB on bya, and the deck
+also takes the output block's slow nodes (PO, nd, PF, p1, VCP, VBG, both timers, hd) from
+the transient's end as guesses. The loop deck at the fifteen crossed and the four locked
+corners, on the files of 8c90b4a, then gave a figure at each: 59.6 to 80.1 deg, the locked
+four as in the CI run of 8cf97fc.
 
 ## F45 With bya slowed, the pre-charge's cut lifted IOUT 4 %
-The clean-clone CI run of df38392 (XCYB on bya, F44) passed, but the start's peak over
-the final current read 1.0344 at tt and 1.0396 at ss_cold on a 1 us ramp, and 1.040 after
-FS in top at ss_cold, against 1.0006 at most before. Hand run of the startup deck at tt:
-the peak came at the cut, 9.04 us: byab rose and XPPD pulled ppd to VSS while bya, now
-tens of ns slow, still held XB3 closed, so PO fell 40 mV and PF with it through the closed
-bypass. Fix: the pull-downs of ppd and nng (XPPD, XNGD) on bye, an inverter of bya, which
-rises only once bya is down. Peaks 1.0006 at most in startup and top at the four corners
-(signoff sim of startup and top on the working tree).
+The clean-clone CI run of df38392 (XCYB on bya, F44) passed, but the start's peak over the
+final current read 1.0344 at tt and 1.0396 at ss_cold on a 1 us ramp, and 1.040 after FS
+in top at ss_cold, against 1.0006 at most before. Hand run of the startup deck at tt: the
+peak came at the cut, 9.04 us: byab rose and XPPD pulled ppd to VSS while bya, now tens of
+ns slow, still held XB3 closed, so PO fell 40 mV and PF with it through the closed bypass.
+Fix (commit 70efe2f): the pull-downs of ppd and nng (XPPD, XNGD) on bye, an inverter of
+bya, which rises only once bya is down. Peaks 1.0006 at most in startup and top at the
+four corners (signoff sim of startup and top on the files of 70efe2f; its clean-clone CI
+run reads the same).
