@@ -1,99 +1,26 @@
 # Run from the project's root (`make layout` does both):
 #   $PYTHON_EXE layout/dowref_core.py            writes build/gds/dowref_core.gds
 #   $PYTHON_EXE layout/dowref_core.py --png F    also writes the PNG of the layout to F
-import os
 import sys
 
-PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
-sys.path[:0] = [PDK + "/libs.tech/klayout/python",
-                PDK + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+sys.path.insert(0, "layout")
+from prims import Drawing, db, png_arg  # noqa: E402
 
 # sizes, as in analog/dowref_core.spice
 NPN_N = 4                                     # npn13G2 a side in each of the 3x3 cells
 PAIR = {"w": "18u", "l": "16u", "ng": 2}      # M1 (2 units), M2 (4 units)
 MIRROR = {"w": "10u", "l": "8u", "ng": 1}     # one finger of M3, M4, M6, M5, M7 (20u/8u ng=2)
 CPG_W, CPG_L = "36u", "36u"                   # C_PG, cap_cmim
-GDS = "build/gds/dowref_core.gds"
 
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("dowref_core")
-L = {n: ly.layer(*ld) for n, ld in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "MIM": (36, 0),
-    "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
-    "TM1": (126, 0), "M1t": (8, 25), "M2t": (10, 25), "M3t": (30, 25), "M4t": (50, 25)}.items()}
-ID = db.DTrans()
-
-
-def box(layer, x1, y1, x2, y2, t=ID):
-    top.shapes(L[layer]).insert(t * db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y, t=ID):
-    top.insert(db.DCellInstArray(cell.cell_index(), t * db.DTrans(db.DVector(x, y))))
-
-
-def pcell(name, **p):
-    return ly.create_cell(name, "SG13_dev", p)
-
-
-_vias = {}
-
-
-def via(bot, tp, x, y, t=ID):
-    if (bot, tp) not in _vias:
-        _vias[bot, tp] = pcell("via_stack", b_layer=bot, t_layer=tp, vn_columns=2, vn_rows=2)
-    place(_vias[bot, tp], x, y, t)
-
-
-def label(layer, text, x, y):
-    top.shapes(L[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def contacts(x1, y1, x2, y2, t=ID, pitch=0.5):
-    # one row or column of 0.16 um contacts along a strip's centre line
-    n = int((max(x2 - x1, y2 - y1) - 0.16) // pitch) + 1
-    for k in range(n):
-        c = k * pitch + 0.08
-        cx, cy = (x1 + c, (y1 + y2) / 2) if x2 - x1 > y2 - y1 else ((x1 + x2) / 2, y1 + c)
-        box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08, t)
-
-
-def mos_shape(cell):
-    # gate x ranges, S/D strip centres, active width and finger width of a MOS PCell
-    gates = sorted((p.bbox().left * ly.dbu, p.bbox().right * ly.dbu)
-                   for p in db.Region(cell.begin_shapes_rec(L["GatPoly"])).merged().each())
-    strips = sorted(p.bbox().center().x * ly.dbu
-                    for p in db.Region(cell.begin_shapes_rec(L["M1"])).merged().each())
-    act = cell.dbbox_per_layer(L["Activ"])
-    return gates, strips, act.width(), act.height()
-
-
-def mos_unit(cell, x0, y0, t=ID, below=False):
-    # widened S/D strips and a contacted poly bar joining the fingers above the active
-    # (below: under it), in the device's own frame; returns the Metal1 bar's y centre
-    gates, strips, w, h = mos_shape(cell)
-    place(cell, x0, y0, t)
-    for sx in strips:
-        box("M1", x0 + sx - 0.18, y0, x0 + sx + 0.18, y0 + h, t)
-    g1, g2 = x0 + gates[0][0], x0 + gates[-1][1]
-    yb = y0 - 1.0 if below else y0 + h + 0.5
-    for a, b in gates:
-        box("GatPoly", x0 + a, y0 if below else y0 + h, x0 + b, yb + (0.6 if below else 0), t)
-    box("GatPoly", g1, yb, g2, yb + 0.6, t)
-    contacts(g1 + 0.3, yb + 0.22, g2 - 0.3, yb + 0.38, t)
-    box("M1", g1 + 0.2, yb + 0.05, g2 - 0.2, yb + 0.55, t)
-    return yb + 0.3
+d = Drawing("dowref_core")
+L = d.L
+box, place, pcell, via, label, contacts, mos_shape, mos_unit = (
+    d.box, d.place, d.pcell, d.via, d.label, d.contacts, d.mos_shape, d.mos_unit)
 
 
 # Q1 and Q2: 3x3 cells of n x n kit npn13G2, Q1 the middle cell and Q2 the eight
 # around it, so both share one centroid; a ring of dummies; neighbours share substrate rings
-kit = db.Layout()
-kit.read(PDK + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-npn = ly.create_cell("npn13G2")
-npn.copy_tree(kit.cell("npn13G2"))
+npn = d.kit_cell("npn13G2")
 NA = 3 * NPN_N + 2
 PX, PY = 5.80, 6.21          # one 0.5 um Activ ring between neighbours
 AX, AY = 10.0, 8.0           # centre of npn (0, 0)
@@ -283,25 +210,4 @@ for net, y in T.items():
     box("M4", min(taps[net]) - 0.5, y - 0.5, max(taps[net]) + 0.5, y + 0.5)
     label("M4t", net, min(taps[net]), y)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-opt = db.SaveLayoutOptions()
-opt.write_context_info = False
-ly.write(GDS, opt)
-b = top.dbbox()
-print("dowref_core: %.1f x %.1f um, %s" % (b.width(), b.height(), GDS))
-
-if "--png" in sys.argv:
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(GDS)
-    view.load_layer_props(PDK + "/libs.tech/klayout/tech/sg13g2.lyp")
-    view.max_hier()
-    it = view.begin_layers()
-    while not it.at_end():                      # the kit cells' own text hidden
-        lp = it.current()
-        if lp.source_layer == 63:
-            lp.visible = False
-            view.set_layer_properties(it, lp)
-        it.next()
-    view.zoom_fit()
-    view.save_image(sys.argv[sys.argv.index("--png") + 1], 900, 700)
+d.write(png=png_arg())
