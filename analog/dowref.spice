@@ -1,4 +1,4 @@
-* Analog top: the leaf cells wired, with the estimated wiring outside the drawn core.
+* Analog top: the leaf cells wired, with the estimated wiring on the nets between them.
 .subckt dowref AVDD DVDD VSS IOUT ATEST PD_D TSEL_D FS_D
 Xctl   AVDD DVDD VSS PD_D TSEL_D FS_D pd pdb ten tenb fs fsb dowref_ctl
 Xcore  AVDD VSS pg d1 vb1 vb2 nt nr ve dowref_core

@@ -34,11 +34,11 @@ XR2P  p1    VSS  PF  VDD sg13_lv_pmos w=0.15u l=0.5u
 * its bottom plate on AVDD. Above the poles PF's ripple is C(PF to VSS) over C(PF):
 * 90x90 um of MIM (12 pF, over other devices when drawn) beside the copies' gates for
 * -57 dB at ss, -40 C; 127x127 um more held the start at ss, 125 C over its margin
-* 200 um2 on p1, 1000 um2 on PF: with the copies' gates they set the two poles
+* 100 um2 on p1, 200 um2 on PF (w is the total width): with the copies' gates they set the two poles
 XC1   VDD   p1   VDD VDD sg13_hv_pmos w=10u l=10u ng=2
 XC2a  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
 XC2b  VDD   PF   VDD VDD sg13_hv_pmos w=10u l=10u ng=10
-XM2   PF    VDD  cap_cmim w=90u l=90u
+XM2   PF    VDD  cap_cmim w=90u l=90u   ; drawn as two 45x90 halves: MIM.g allows 5625 um2 a MIM
 
 * bypass across both sections while byd is high: transmission gates, since PO sits 0.3 to
 * 0.9 V above VSS, where neither device alone conducts at every corner; half-size

@@ -55,7 +55,7 @@ def wire_lines():
 
 def fit_subckt():
     """The four blocks that the fit sees, wired as in the top, with their wiring estimate."""
-    wires = [line for line in wire_lines() if not re.search(r"\s(xout\.\S+|xctl\.\S+|ten|tenb)\s", line)]
+    wires = [line for line in wire_lines() if not re.search(r"\s(ten|tenb)\s", line)]
     return "\n".join([
         ".subckt fit_blocks AVDD VSS pg vb2 pd pdb fs fsb ks",
         "Xcore  AVDD VSS pg d1 vb1 vb2 nt nr ve dowref_core",
@@ -213,7 +213,6 @@ def out_deck(body, analysis, saves, folder, written=None):
         "Vio iout 0 0.55",
         "Vat atest 0 0.55",
         "Xout avdd 0 pg iout atest ten tenb pd pdb fs fsb ks dowref_out",
-        *[re.sub(r"\sVSS\s", " 0 ", line) for line in wire_lines() if re.search(r"\sxout\.\S+\s", line)],
         ".control",
         "save " + " ".join(saves),
         analysis,

@@ -1,6 +1,7 @@
 * dowref tcopy: the ATEST copy against IOUT, route mode (TSEL_D high), IOUT at
 * 0.55 V and ATEST at vatest (0.4 and 0.7 V by the row). A dead or moving loop
-* prints no figure. The saturation margins of both copies and cascodes are printed.
+* prints no figure. The copies' and cascodes' saturation margins are in benches/margins.sp,
+* whose device probes need the schematic; here the ATEST switch's drop, from its nodes.
 * TSEL_D falls at 116 us: ATEST's current with the route off (atest_off_na) over 145 to
 * 155 us, printed only when it moved under 2 % (or 0.1 nA) since 135 to 145 us.
 .lib cornerMOSlv.lib mos_tt
@@ -20,7 +21,7 @@ Vio  iout   0 0.55
 Vat  atest  0 {vatest}
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .control
-save i(Vio) i(Vat) @n.x1.xout.xmco.nsg13_hv_pmos[vds] @n.x1.xout.xmco.nsg13_hv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmct.nsg13_hv_pmos[vds] @n.x1.xout.xmct.nsg13_hv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] @n.x1.xout.xmsw.nsg13_lv_pmos[vds] v(x1.xout.byd)
+save i(Vio) i(Vat) v(x1.xout.kt) v(atest) v(x1.xout.byd)
 tran 20n 155u uic
 * the bypass opens when byd falls: the last instant with byd high (the run's end if it
 * never fell); the windows start 40 us after it or later (it opens by about 50 us after
@@ -41,26 +42,10 @@ if (io > 1e-6) and (drift < 0.002) and (topen_us < 55)
 else
   echo "loop dead or not settled: io = $&io (no figure)"
 end
-* saturation margins of the copies and their cascodes (|VDS| - |VDSsat|), in mV
-meas tran vds_xmco find @n.x1.xout.xmco.nsg13_hv_pmos[vds] at=115u
-meas tran vdss_xmco find @n.x1.xout.xmco.nsg13_hv_pmos[vdss] at=115u
-let m_xmco = (abs(vds_xmco) - abs(vdss_xmco)) * 1000
-echo "sat_margin_xmco_mv = $&m_xmco"
-meas tran vds_xmko find @n.x1.xout.xmko.nsg13_lv_pmos[vds] at=115u
-meas tran vdss_xmko find @n.x1.xout.xmko.nsg13_lv_pmos[vdss] at=115u
-let m_xmko = (abs(vds_xmko) - abs(vdss_xmko)) * 1000
-echo "sat_margin_xmko_mv = $&m_xmko"
-meas tran vds_xmct find @n.x1.xout.xmct.nsg13_hv_pmos[vds] at=115u
-meas tran vdss_xmct find @n.x1.xout.xmct.nsg13_hv_pmos[vdss] at=115u
-let m_xmct = (abs(vds_xmct) - abs(vdss_xmct)) * 1000
-echo "sat_margin_xmct_mv = $&m_xmct"
-meas tran vds_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vds] at=115u
-meas tran vdss_xmkt find @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] at=115u
-let m_xmkt = (abs(vds_xmkt) - abs(vdss_xmkt)) * 1000
-echo "sat_margin_xmkt_mv = $&m_xmkt"
 * the ATEST switch's drop, taken from the cascode's room
-meas tran vds_xmsw find @n.x1.xout.xmsw.nsg13_lv_pmos[vds] at=115u
-let vsd_xmsw_mv = abs(vds_xmsw) * 1000
+meas tran v_kt find v(x1.xout.kt) at=115u
+meas tran v_at find v(atest) at=115u
+let vsd_xmsw_mv = (v_kt - v_at) * 1000
 echo "vsd_xmsw_mv = $&vsd_xmsw_mv"
 * route off
 meas tran iaf avg i(Vat) from=145u to=155u

@@ -7,7 +7,7 @@
 #   make pex      signoff's extraction: build/extracted/CELL.spice
 # The GDS are not committed, so `make build` (and with it `make test`) draws them first.
 LAYOUT_PYTHON = $(or $(PYTHON_EXE),$(shell python3 -c 'import klayout.db' >/dev/null 2>&1 && echo python3),$(error no PYTHON_EXE and python3 has no klayout))
-DRAWN := dowref_core
+DRAWN := dowref_core dowref_amp dowref_bias dowref_start dowref_out dowref_ctl
 DRAWN_GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: layout lvs pex
