@@ -32,9 +32,11 @@ TRAMP = 1e-6                             # s, AVDD ramp at every start
 SETTLE_BAND = 0.05
 
 # restart schedule at the corner's temperature and supply (s)
+# 40 us after each release: with dowref_out extracted the bypass reopened 30.2 us after pd at
+# ss_hot (doc/failures.md, F52)
 T_PD = (50e-6, 60e-6)                    # pd high
-T_FS = (90e-6, 100e-6)                   # fs high
-T_END = 130e-6
+T_FS = (100e-6, 110e-6)                  # fs high
+T_END = 150e-6
 AFTER = 20e-6                            # the compared point after each release
 
 

@@ -13,6 +13,18 @@ SHEET = ROOT / "doc/datasheet.md"
 BEGIN, END = "<!-- characteristics: begin -->", "<!-- characteristics: end -->"
 
 
+# each cell's own configuration: the cell extracted, the other blocks schematic (the
+# amplifier's: all six extracted, as its row asks)
+CELLS = [
+    ("dowref_core", "core_iout", "IOUT", "uA", "tt", ""),
+    ("dowref_bias", "bias_iout", "IOUT", "uA", "tt", ""),
+    ("dowref_amp", "amp_loop_pm", "Loop phase margin", "deg", "tt", ""),
+    ("dowref_start", "start_startup", "Start-up to within 5 %", "us", "tt tramp=1u", ", 1 and 100 us ramps"),
+    ("dowref_out", "out_test_copy", "ATEST against IOUT", "%", r"tt vatest=0\.[47]", ", ATEST at 0.4 / 0.7 V"),
+    ("dowref_ctl", "ctl_top_function", "Mode errors", "", "tt", ""),
+]
+
+
 def values(folder):
     rows = {}
     for row in csv.DictReader(open(folder / "spec/values.csv")):
@@ -35,7 +47,8 @@ def span(points, typical=None, digits=3):
 def main():
     run = sys.argv[1]
     folder = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/signoff"
-    whole, core = values(folder / "dowref"), values(folder / "dowref_core")
+    whole = values(folder / "dowref")
+    own = {cell: values(folder / cell) for cell, *_ in CELLS}
     ext, mod = f"extraction, {run}", f"model against extraction, {run}"
     table = [
         "| characteristic | min | typ | max | unit | conditions | source |",
@@ -65,8 +78,9 @@ def main():
     add("Model error on IOUT", span(whole["model_match"], "tt"), "%",
         "the worst at each corner over 0 and 85 C at 1.14, 1.26, 1.32 V and 20 us after a restart from pd and from fs",
         mod)
-    add("IOUT, drawn core's own configuration", span(core["core_iout"], "tt", 4), "uA",
-        "tt, 27 C; signoff/dowref_core.toml's core bench, four corners", f"extraction, {run}")
+    for cell, row, name, unit, typical, conditions in CELLS:
+        add(f"{name}, {cell}'s own configuration", span(own[cell][row], typical, 4), unit,
+            f"signoff/{cell}.toml, four corners{conditions}; typ tt", ext)
     logs = lambda bench: sorted((folder / "dowref/spec" / bench).glob("*/run.log"))
 
     def printed(bench, name):

@@ -233,8 +233,9 @@ def draw_row(y, segs):
     for _, _, net in stubs:
         if net not in order:
             order.append(net)
-    # PF and p1 first, each with an AVDD track above it as a shield
-    shielded = [net for net in ("PF", "p1") if net in order]
+    # PF, p1 and XO first, each with an AVDD track above it as a shield: XO beside XT took
+    # 72 fF, and KT's swing at each load of route kicked IOUT 1.6 % (doc/failures.md, F53)
+    shielded = [net for net in ("PF", "p1", "XO") if net in order]
     if shielded:
         order = [n for net in shielded for n in (net, "VDD")] + [n for n in order if n not in shielded + ["VDD"]]
     y_ch = ya + hmax + 0.75 + 0.45
@@ -383,7 +384,9 @@ def free_x(x, y1, y2):
     raise SystemExit("no column")
 
 
-port_y = y_top + 0.5
+# pins on the bottom edge: from the top, TENB, PD, PDB, FS and FSB crossed the copies' rows
+# and coupled into XO and PF (doc/failures.md, F53)
+port_y = RAIL_H + 0.35
 for net in sorted(tracks, key=lambda n: (n not in [t[0] for t in tabs], -len(tracks[n]))):
     if net in ("VDD", "VSS"):
         continue
@@ -400,14 +403,14 @@ for net in sorted(tracks, key=lambda n: (n not in [t[0] for t in tabs], -len(tra
         cut("V3", x, t[0])
     if net in PORTS:
         cut("V3", x, port_y)
-        box("M3", x - 0.3, port_y - 0.3, x + 0.3, H)
-        label("M3t", net, x, H - 0.4)
+        box("M3", x - 0.3, 0, x + 0.3, port_y + 0.3)
+        label("M3t", net, x, 0.4)
 for net in PORTS:
     if net not in tracks:                        # TEN: no device in this block takes it
-        x = free_x(W / 2, port_y, H)
-        cols.append((x, port_y, H, net))
-        box("M3", x - 0.3, port_y - 0.3, x + 0.3, H)
-        label("M3t", net, x, H - 0.4)
+        x = free_x(W / 2, 0, port_y)
+        cols.append((x, 0, port_y, net))
+        box("M3", x - 0.3, 0, x + 0.3, port_y + 0.3)
+        label("M3t", net, x, 0.4)
 label("M2t", "VDD", 2.0, y_top + RAIL_H / 2)
 label("M2t", "VSS", 2.0, RAIL_H / 2)
 

@@ -6,7 +6,16 @@ import sys
 PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 sys.path[:0] = [PDK + "/libs.tech/klayout/python",
                 PDK + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
+import atexit  # noqa: E402
+import shutil  # noqa: E402
+import tempfile  # noqa: E402
+
 import klayout.db as db  # noqa: E402
+
+# the kit's PCell library writes and deletes fixed names in the temporary folder on import:
+# two scripts at once (faults C1 and C2 built together) lost a file (doc/failures.md, F51)
+tempfile.tempdir = tempfile.mkdtemp(prefix="prims-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYERS = {
@@ -80,7 +89,8 @@ class Drawing:
 
     def mos_unit(self, cell, x0, y0, t=ID, below=False):
         # widened S/D strips and a contacted poly bar joining the fingers above the active
-        # (below: under it), in the device's own frame; returns the Metal1 bar's y centre
+        # (below: under it), in the device's own frame; returns the Metal1 bar's y centre.
+        # Long gates only: at L 0.13u the strips leave 0.15 um of Metal1 between them
         gates, strips, w, h = self.mos_shape(cell)
         self.place(cell, x0, y0, t)
         for sx in strips:

@@ -454,3 +454,72 @@ Fix (commit 70efe2f): the pull-downs of ppd and nng (XPPD, XNGD) on bye, an inve
 bya, which rises only once bya is down. Peaks 1.0006 at most in startup and top at the
 four corners (signoff sim of startup and top on the files of 70efe2f; its clean-clone CI
 run reads the same).
+
+## F46 One 90x90 um MIM is not legal
+Drawing dowref_out: the kit's MIM.g, which signoff's DRC runs, allows 5625 um2 a MIM, and
+XM2 (PF to AVDD, 8100 um2) broke it. Fix: XM2 drawn as two 45x90 um halves with their top
+plates joined on TopMetal1 over one AVDD Metal5 plate; LVS adds parallel MIMs by area,
+so the schematic keeps one device.
+
+## F47 PF over the substrate
+The first extraction of dowref_out put 56 fF from PF to VSS, where the rejection above the
+filter's poles is C(PF to VSS) over C(PF) and the budget assumed 15 fF: the channels
+between the PMOS rows lay over bare substrate, and PF's and p1's small NMOS sat beside the
+12 um tall XND with 13 um Metal2 risers. Fix: n-well (on AVDD) under each channel, those
+NMOS beside their PMOS partners, AVDD tracks on both sides of PF's. PF then had 15.1 fF to
+VSS, about 7 fF of it on XM2's top-plate edges. The same pass found p1 coupled 19 fF to PO
+and 15 fF to PF through neighbouring tracks; AVDD tracks on both sides of p1's and XC1
+moved beside p1's column left 1.8 and 2.0 fF.
+
+## F48 The C2 slip could not be drawn
+One PCell a row of copies has one finger width, so the PO diode's fingers could not be
+drawn 11u wide among the copies' 10u for fault C2. Fix: the copies, PO and the dummies as
+separate two-finger units 0.3 um apart, which also gives every unit the same edges; 4 um
+of width.
+
+## F49 The loop deck lost its timestep with the first amplifier layout
+With the first drawing of dowref_amp extracted (the others schematic), the loop deck's
+transient stopped at 18.2 us at ff_hot with "timestep too small" in an npn13G2 of the
+core's Q2; the waveforms were smooth up to there, and the amplifier's wiring capacitances
+scaled by 1.01, or dropped, gave about 80 deg. A numerical stop on the netlist, as F44.
+Fix: the channel's tracks reordered (PG away from na, D1 between VB2 and PDB); the
+amplifier's wiring scaled by 0.98 to 1.02 then gave 79.96 to 79.97 deg, and with all six
+cells extracted the deck gives a figure at the four corners.
+
+## F50 Drawing slips caught by DRC and LVS
+Each fixed in its script before the cell passed: Metal1 and Metal2 pads of gate contacts
+and via stacks under the minimum area (M1.d, M2.d) in dowref_amp and dowref_ctl, and under
+C_S in dowref_start (one 6 x 2 via stack for many); pSD of neighbouring PMOS 0.09 to 0.24
+um apart (one pSD over each PMOS row in dowref_start and dowref_ctl); two Via1 of one net
+0.21 um apart in dowref_ctl; Metal5 wider than 30 um outside a MIM needs slits (Slt.c.M5:
+the VSS plate under dowref_out's MIMs kept to 8 um around them); and in dowref_bias the
+top mirror dummies' gates left floating (LVS) where the VSS spine stopped short.
+
+## F51 Two layout scripts at once lost a file of the kit's PCell library
+The first clean-clone CI run with six cells drawn (commit 4078c93) stopped fault C2 at
+its build: `make layout` in C2's copy failed in `import sg13g2_pycell_lib` with "No such
+file or directory: '/tmp/via_stack_code_pre.py'". The library writes each PCell's
+preprocessed code to a fixed name in the temporary folder and deletes it after loading,
+and signoff built C1's and C2's copies at the same time. Fix: layout/prims.py points the
+temporary folder at a fresh one of its own before the import, and removes it at exit.
+
+## F52 The model bench's windows after a restart were 30 us
+With dowref_out extracted the model bench gave no figure at ss_hot: the bypass reopened
+30.2 us after power-down was released (tm reached its trip at 90.2 us against the window's
+end at 90 us), and after fs later still; the first start opened at 29.7 us. The extraction
+puts 76 fF of wiring on tm against 3 fF estimated (tm's 57x57 um MIM is 4.9 pF), and the
+restart waits about 1 us for PG. Fix: fs at 100 to 110 us and the run to 150 us, so each
+release has 40 us. model_match at ss_hot then read 2.11 % (signoff sim of the model bench,
+ss_hot and tt, on the files of this change).
+
+## F53 Loading the route kicked IOUT 1.6 %
+The same CI run failed top_function at three corners: the load of 10 from 00 moved IOUT
+by 1.00 to 1.66 % for a few ns (the bench allows 1 %), against 0.02 to 0.06 % with the
+output block schematic. Hand run of top at tt on the extracted netlist: as TENB fell in
+about 2 ns, XO (the IOUT copy's drain, the cascode's source) dipped 1.5 mV and the
+cascode's current with it. In the first drawing XO's track lay beside XT's (72 fF) and
+under the Metal4 columns that took TENB, PD, PDB, FS and FSB across the copies' rows to
+the pins at the top (TENB to XO 0.18 fF, to PF 2 fF). Fix: an AVDD track between XO's and
+XT's (0.8 fF left), and the pins moved to the bottom edge, so that no switching line
+crosses the copies' rows. top at the four corners then read 0.050 to 0.137 % (signoff sim
+of top on the files of this change).
