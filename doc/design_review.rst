@@ -12,7 +12,7 @@ clean-clone run of ``.ci/run`` of commit 603d26a (``signoff run`` on signoff/dow
 at tt, ss_cold, ss_hot and ff_hot with dowref_core extracted, and on
 signoff/dowref_core.toml); "new CI run" in rows X is the clean-clone run of
 commit eb96c27, 14 min 27 s, both configurations SIGNOFF PASS. ``make corners`` and ``make mc`` are recorded in doc/corners.md and
-doc/mc.md with their runs. Failure notes F1 to F45 are in doc/failures.md. Status:
+doc/mc.md with their runs. Failure notes F1 to F54 are in doc/failures.md. Status:
 closed (the named run shows it), partly, open (listed in signoff/pending), recorded (a
 design target, not a row, with its figures).
 
@@ -161,9 +161,11 @@ design target, not a row, with its figures).
        and broke model_match
    * - X2
      - Circuit faults cannot reach a drawn cell
-     - carried out when dowref_amp and dowref_out are drawn
-     - open: C1 and C2 still patch the schematics, which run as schematic cells
-       (signoff/pending lists the five cells not drawn)
+     - C1 and C2 in signoff/dowref.toml, each patching the schematic and the layout
+       script together (build = "make layout"), with all six cells extracted
+     - closed: clean-clone CI of commit f44c0b8, C1 caught by pd_current (1149.7 nA at
+       ff_hot) and C2 by model_match (10.6 to 12.3 %), LVS matching the patched cells
+       (signoff's LVS on copies with each patch applied, files of f44c0b8)
    * - X3
      - model_match had 0.4 points left at ss_hot
      - model_match at every corner

@@ -523,3 +523,15 @@ the pins at the top (TENB to XO 0.18 fF, to PF 2 fF). Fix: an AVDD track between
 XT's (0.8 fF left), and the pins moved to the bottom edge, so that no switching line
 crosses the copies' rows. top at the four corners then read 0.050 to 0.137 % (signoff sim
 of top on the files of this change).
+
+## F54 The start at ss_cold reads 12.3 us with the output block drawn
+The clean-clone CI run of f44c0b8 (all six cells extracted) read startup 12.32 us at
+ss_cold on the 1 us ramp, against 8.59 us with the output block schematic; the row's worst
+(ss_hot, 12.66 us) moved 1.2 %. Hand runs of that deck with the extracted dowref_out and
+with its schematic in its place (the other five extracted): 12.32 and 8.38 us. In both,
+IOUT stands at 8.69 to 8.76 uA from 8 to 12.8 us, while the pre-charge's sink holds it
+about 5 % under its final 9.20 uA (XNP, the quarter of XND's area, sinks short at ss,
+-40 C), that is on the edge of the 5 % band; the extraction moves IOUT there by about
+0.1 %, and the settling point falls to the pre-charge's cut at 12.3 us. Not mended: the
+row holds with 7.3 us to spare, and X10's 12 us target (Y2, partly done) is now missed at
+ss_cold too by 0.3 us.
