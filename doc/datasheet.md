@@ -183,4 +183,6 @@ on the model (doc/dvfs.md, Figure 5).
    [doc/figures/6_rejection.png](figures/6_rejection.png) (`make plots`); the attempts on
    it are in doc/attempts/psrr_1meg.md.
 
-Each figure's title names the commit it was made at.
+Each figure's title names the commit it was made at. Figures 1 to 3 and 6 are from `make
+plots` at 70f0747, with the core alone extracted; they were not remade with the six cells
+extracted, whose figures are in the characteristics above.
