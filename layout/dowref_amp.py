@@ -48,12 +48,7 @@ def poly_pad(x, y, xg, yg):
 
 
 # VSS: substrate tie along the bottom edge, Metal1 and Metal2 rail
-place(pcell("ptap1", w="%gu" % W, l="1u"), 0, 0)
-box("M1", 0, 0.03, W, 0.97)
-box("M2", 0, 0.1, W, 0.9)
-for k in range(1, int(W // 3) + 1):
-    via("Metal1", "Metal2", 3.0 * k - 1.5, 0.5, cols=2, rows=1)
-label("M2t", "VSS", 0.5, 0.5)
+d.rail("VSS", 0, W, "ptap1")
 
 # NMOS row: pair and tail halves, mirrored about each group's centre, dummies at the ends
 # and between the groups; drains and gates rise to the channel, sources fall to cs or VSS
@@ -103,13 +98,8 @@ nmos_to(XTS + 0.75, YN + th + 0.6, "PDB")
 
 # VDD: well tie along the top edge, Metal1 and Metal2 rail; one n-well over the PMOS
 YT = RY1 + 0.8
-place(pcell("ntap1", w="%gu" % W, l="1u"), 0, YT)
-box("M1", 0, YT + 0.03, W, YT + 0.97)
-box("M2", 0, YT + 0.1, W, YT + 0.9)
-for k in range(1, int(W // 3) + 1):
-    via("Metal1", "Metal2", 3.0 * k - 1.5, YT + 0.5, cols=2, rows=1)
+d.rail("VDD", YT, W, "ntap1")
 box("NWell", 0, 15.0, W, YT + 1.3)
-label("M2t", "VDD", 0.5, YT + 0.5)
 
 # load: single 1u/8u fingers turned a quarter (sources up), the halves of XLA and XLB
 # interdigitated, dummies at the ends

@@ -33,19 +33,10 @@ def tie(x, y1, y2):
 
 
 # VSS: substrate tie along the bottom edge, Metal1 and Metal2 rail
-place(pcell("ptap1", w="%gu" % W, l="1u"), 0, 0)
-box("M1", 0, 0.03, W, 0.97)
-box("M2", 0, 0.1, W, 0.9)
-for k in range(1, int(W // 3) + 1):
-    via("Metal1", "Metal2", 3.0 * k - 1.5, 0.5, cols=2, rows=1)
-label("M2t", "VSS", 0.5, 0.5)
+d.rail("VSS", 0, W, "ptap1")
 
 # VDD: a rail along the top edge for the macro's ring; nothing here draws from it
-box("M1", 0, YT + 0.03, W, YT + 0.97)
-box("M2", 0, YT + 0.1, W, YT + 0.9)
-for k in range(1, int(W // 3) + 1):
-    via("Metal1", "Metal2", 3.0 * k - 1.5, YT + 0.5, cols=2, rows=1)
-label("M2t", "VDD", 0.5, YT + 0.5)
+d.rail("VDD", YT, W)
 
 # M9:M10: two columns of 6u/24u fingers, the same order in both, rows from the bottom
 # D B A B B A B D: A (XM9) and B (XM10) share the centroid in both directions; dummies at

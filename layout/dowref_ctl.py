@@ -7,7 +7,7 @@ sys.path.insert(0, "layout")
 from prims import Drawing, png_arg  # noqa: E402
 
 d = Drawing("dowref_ctl")
-box, place, pcell, via, label, mos_shape = d.box, d.place, d.pcell, d.via, d.label, d.mos_shape
+box, place, pcell, via, label = d.box, d.place, d.pcell, d.via, d.label
 
 # sizes, as in analog/dowref_ctl.spice: (PCell, w, l, left S/D, gate, right S/D)
 SENSE_N = [("nmosHV", "0.3u", "8u", "VSS", "DVDD", "S"),       # XSN
@@ -63,23 +63,16 @@ def track(region, seg, net, x):
 
 
 def fet(dev, x, y, up, seg, jp):
-    # one finger: gate contact beyond the active (above for NMOS, below for PMOS), its
-    # Metal1 to the gate track; S/D strips the other way, to a rail or a drain track
+    # one finger: Metal1 from its gate contact to the gate track; S/D strips the other
+    # way, to a rail or a drain track
     kind, w, l, left, gate, right = dev
-    c = pcell(kind, w=w, l=l, ng="1")
-    gates, strips, width, h = mos_shape(c)
-    (g1, g2), = gates
-    place(c, x, y)
-    gx, s = x + (g1 + g2) / 2, 1 if up else -1
-    gy = y + h + 0.3 if up else y - 0.3
-    box("GatPoly", gx - (g2 - g1) / 2, y + h / 2, gx + (g2 - g1) / 2, gy)
-    via("GatPoly", "Metal1", gx, gy, cols=1, rows=1)
+    gx, gy, strips, width, h = d.finger(kind, w, l, x, y, up)
+    s = 1 if up else -1
     yt = level("g", seg, gate)
     box("M1", gx - 0.13, gy, gx + 0.13, yt + 0.1 * s)
     track("g", seg, gate, gx)
     region, rail = ("b", 0.5) if up else ("a", Y_TOP + 0.5)
     for sx, net in zip(strips, (left, right)):
-        sx += x
         if net is None:
             continue
         if net in ("VSS", "AVDD"):

@@ -1,10 +1,6 @@
 # Run from the project's root (`make layout` does both):
 #   $PYTHON_EXE layout/dowref_out.py            writes build/gds/dowref_out.gds
 #   $PYTHON_EXE layout/dowref_out.py --png F    also writes the PNG of the layout to F
-# Rows of devices, each on its tap rail with a channel above it: every terminal rises on
-# Metal2 to its net's Metal3 track, and Metal4 columns join a net's tracks across rows.
-# AVDD on the left Metal3 spine and the top rail, VSS on the right spine and the bottom
-# rail; the MIM capacitors over the rows, wired down to Metal4.
 import sys
 
 sys.path.insert(0, "layout")

@@ -7,7 +7,7 @@ sys.path.insert(0, "layout")
 from prims import Drawing, png_arg  # noqa: E402
 
 d = Drawing("dowref_start")
-box, place, pcell, via, label, mos_shape = d.box, d.place, d.pcell, d.via, d.label, d.mos_shape
+box, place, pcell, via, label = d.box, d.place, d.pcell, d.via, d.label
 
 # sizes, as in analog/dowref_start.spice: (name, PCell, w, l, left S/D, gate, right S/D)
 NMOS = [("XV1F", "nmos", "1u", "0.13u", "VB1", "FS", "VSS"),
@@ -44,22 +44,15 @@ def track(region, net, x):
 
 
 def fet(kind, w, l, x, y, left, gate, right, up):
-    # one finger: gate contact beyond the active (above for NMOS, below for PMOS), its
-    # Metal1 to the gate track; S/D strips the other way, to a rail or a drain track
-    c = pcell(kind, w=w, l=l, ng="1")
-    gates, strips, width, h = mos_shape(c)
-    (g1, g2), = gates
-    place(c, x, y)
-    gx, s = x + (g1 + g2) / 2, 1 if up else -1
-    gy = y + h + 0.3 if up else y - 0.3
-    box("GatPoly", gx - (g2 - g1) / 2, y + h / 2, gx + (g2 - g1) / 2, gy)
-    via("GatPoly", "Metal1", gx, gy, cols=1, rows=1)
+    # one finger: Metal1 from its gate contact to the gate track; S/D strips the other
+    # way, to a rail or a drain track
+    gx, gy, strips, width, h = d.finger(kind, w, l, x, y, up)
+    s = 1 if up else -1
     yt = TRK["g"][gate]
     box("M1", gx - 0.13, gy, gx + 0.13, yt + 0.1 * s)
     track("g", gate, gx)
     region, rail = ("n", 0.5) if up else ("p", Y_NTAP + 0.5)
     for sx, net in zip(strips, (left, right)):
-        sx += x
         if net in ("VSS", "VDD"):
             end = rail
         elif net in TRK[region]:

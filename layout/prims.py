@@ -1,5 +1,4 @@
-# Drawing primitives shared by the cell scripts: boxes, vias, labels, a contacted MOS unit,
-# the kit's PCells and fixed cells, and the GDS and PNG writers. No placement or routing.
+# Drawing primitives shared by the cell scripts; no placement or routing.
 import os
 import sys
 
@@ -36,6 +35,7 @@ class Drawing:
         self.top = self.ly.create_cell(name)
         self.L = {n: self.ly.layer(*ld) for n, ld in LAYERS.items()}
         self._vias = {}
+        self._fingers = {}
         self._kit = None
 
     def box(self, layer, x1, y1, x2, y2, t=ID, cell=None):
@@ -103,6 +103,32 @@ class Drawing:
         self.contacts(g1 + 0.3, yb + 0.22, g2 - 0.3, yb + 0.38, t)
         self.box("M1", g1 + 0.2, yb + 0.05, g2 - 0.2, yb + 0.55, t)
         return yb + 0.3
+
+    def finger(self, kind, w, l, x, y, up):
+        # one finger, its gate taken out to a contact 0.3 um beyond the active (above it if
+        # up); returns the contact's x and y, the S/D strips' x, the active's width and height
+        key = (kind, w, l)
+        if key not in self._fingers:
+            c = self.pcell(kind, w=w, l=l, ng="1")
+            self._fingers[key] = (c, self.mos_shape(c))
+        c, (gates, strips, width, h) = self._fingers[key]
+        (g1, g2), = gates
+        self.place(c, x, y)
+        gy = y + h + 0.3 if up else y - 0.3
+        self.box("GatPoly", x + g1, y + h / 2, x + g2, gy)
+        self.via("GatPoly", "Metal1", x + (g1 + g2) / 2, gy, cols=1, rows=1)
+        return x + (g1 + g2) / 2, gy, [x + sx for sx in strips], width, h
+
+    def rail(self, net, y, width, tap=None):
+        # a 1 um supply rail from x = 0, Metal1 and Metal2 joined every 3 um, over a tie
+        # (ptap1 or ntap1) if given; labelled at its left end
+        if tap:
+            self.place(self.pcell(tap, w="%gu" % width, l="1u"), 0, y)
+        self.box("M1", 0, y + 0.03, width, y + 0.97)
+        self.box("M2", 0, y + 0.1, width, y + 0.9)
+        for k in range(1, int(width // 3) + 1):
+            self.via("Metal1", "Metal2", 3.0 * k - 1.5, y + 0.5, cols=2, rows=1)
+        self.label("M2t", net, 0.5, y + 0.5)
 
     def write(self, gds=None, png=None):
         gds = gds or "build/gds/%s.gds" % self.name

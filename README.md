@@ -56,7 +56,7 @@ the kit's DRC deck and one on signoff's extraction.
 | analog/dowref_ctl.spice | level shifters and the DVDD sense |
 | analog/dowref.spice, analog/dowref_wires.spice | the analog top that wires the six cells; the estimated wiring on the nets between them |
 | layout/dowref_core.py, layout/dowref_amp.py, layout/dowref_bias.py, layout/dowref_start.py, layout/dowref_out.py, layout/dowref_ctl.py | the six drawn cells, one klayout.db script each (the kit's npn13G2 cell and PCells) |
-| layout/prims.py | the drawing primitives that the six scripts share: box, via, label, contacts, a contacted MOS unit, the kit's cells, the GDS and PNG writers |
+| layout/prims.py | the drawing primitives that the six scripts share: box, via, label, contacts, a contacted MOS unit, a single finger with its gate contact, a supply rail, the kit's cells, the GDS and PNG writers |
 | layout/rules.py | the project's own measure of LU.b and the wide-metal spacing, which the kit's deck misses in part; tests in tests/test_rules.py |
 | rtl/dowref_tmode.sv, rtl/dowref_tmode_cosim.sv | the test controller and its d_cosim wrapper |
 | tb/dowref_tmode_tb.sv, tb/dowref_tmode_reset_tb.sv | the controller's self-checking bench with the model, and its reset test (Icarus) |
