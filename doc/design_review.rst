@@ -165,7 +165,7 @@ design target, not a row, with its figures).
        script together (build = "make layout"), with all six cells extracted
      - closed: clean-clone CI of commit f44c0b8, C1 caught by pd_current (1149.7 nA at
        ff_hot) and C2 by model_match (10.6 to 12.3 %), LVS matching the patched cells
-       (signoff's LVS on copies with each patch applied, files of f44c0b8)
+       (signoff's LVS on copies with each patch applied, files of 405d722)
    * - X3
      - model_match had 0.4 points left at ss_hot
      - model_match at every corner

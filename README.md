@@ -122,8 +122,9 @@ dowref.toml the six cells are Magic's extraction of their drawings inside the sc
 top, with the estimated wiring of analog/dowref_wires.spice on the nets between them
 (signoff's table labels such a row "met on the schematic", since the mode pins' kit
 buffers in the decks are schematic). The datasheet's characteristics table is written
-from this run. Rerun on a clean clone of ef3f449, whose changes since are documents: 24
-min 35 s, the same verdicts and the same table of rows. The last column holds the same row in the clean-clone CI run of 70efe2f,
+from this run. Rerun on a clean clone of 405d722, whose changes since are documents and the layout
+scripts' shared primitives (every GDS the same): 25 min 30 s, the same verdicts and the
+same table of rows. The last column holds the same row in the clean-clone CI run of 70efe2f,
 with the core alone extracted and the other five cells schematic: every margin moved by
 less than a tenth (the largest, mismatch_sigma's, by 2.8 %).
 
