@@ -1,10 +1,11 @@
-* Analog top: the leaf cells wired, with the estimated wiring on the nets between them.
+* The analog macro, as drawn by layout/dowref.py and compared by LVS: no wiring estimate.
 .subckt dowref AVDD DVDD VSS IOUT ATEST PD_D TSEL_D FS_D
-Xctl   AVDD DVDD VSS PD_D TSEL_D FS_D pd pdb ten tenb fs fsb dowref_ctl
-Xcore  AVDD VSS pg d1 vb1 vb2 nt nr ve dowref_core
-Xbias  AVDD VSS vb2 nt nr ve pd pdb fs fsb dowref_bias
-Xamp   AVDD VSS d1 vb2 pg pdb fsb dowref_amp
-Xstart AVDD VSS pg vb1 pd pdb fs fsb ks dowref_start
-Xout   AVDD VSS pg IOUT ATEST ten tenb pd pdb fs fsb ks dowref_out
-.include analog/dowref_wires.spice
+.include analog/dowref_cells.spice
 .ends dowref
+
+* The same top with the wiring between the cells estimated from the macro's extraction,
+* which the decks of signoff/dowref.toml simulate around the six extracted cells.
+.subckt dowref_est AVDD DVDD VSS IOUT ATEST PD_D TSEL_D FS_D
+.include analog/dowref_cells.spice
+.include analog/dowref_wires.spice
+.ends dowref_est

@@ -14,7 +14,7 @@ Xbts tsel_d tsel_in dvdd 0 sg13g2_buf_1
 Xbfs fs_d   fs_in   dvdd 0 sg13g2_buf_1
 Vio  iout   0 0.55
 Vat  atest  0 0.55
-X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est
 .control
 save i(Vio) v(avdd) v(x1.nt) v(x1.d1) v(x1.vb2) v(x1.vb1) v(x1.pg) v(x1.nr) v(x1.xamp.cs) v(x1.xout.byd)
 tran 20n 115u uic

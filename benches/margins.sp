@@ -14,7 +14,7 @@ Xbts tsel_d tsel_in dvdd 0 sg13g2_buf_1
 Xbfs fs_d   fs_in   dvdd 0 sg13g2_buf_1
 Vio  iout   0 0.7
 Vat  atest  0 0.7
-X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est
 .control
 save @n.x1.xout.xnd.nsg13_lv_nmos[ids] @n.x1.xout.xnd.nsg13_lv_nmos[vdss] @n.x1.xout.xnd.nsg13_lv_nmos[vds] @n.x1.xcore.xm3.nsg13_lv_pmos[vds] @n.x1.xcore.xm3.nsg13_lv_pmos[vdss] @n.x1.xcore.xm3.nsg13_lv_pmos[ids] @n.x1.xcore.xm4.nsg13_lv_pmos[vds] @n.x1.xcore.xm4.nsg13_lv_pmos[vdss] @n.x1.xcore.xm4.nsg13_lv_pmos[ids] @n.x1.xcore.xm5.nsg13_lv_pmos[vds] @n.x1.xcore.xm5.nsg13_lv_pmos[vdss] @n.x1.xcore.xm5.nsg13_lv_pmos[ids] @n.x1.xcore.xm7.nsg13_lv_pmos[vds] @n.x1.xcore.xm7.nsg13_lv_pmos[vdss] @n.x1.xcore.xm7.nsg13_lv_pmos[ids] @n.x1.xout.xmh.nsg13_lv_pmos[vds] @n.x1.xout.xmh.nsg13_lv_pmos[vdss] @n.x1.xout.xmh.nsg13_lv_pmos[ids] @n.x1.xout.xpo.nsg13_hv_pmos[vds] @n.x1.xout.xpo.nsg13_hv_pmos[vdss] @n.x1.xout.xpo.nsg13_hv_pmos[ids] @n.x1.xout.xmco.nsg13_hv_pmos[vds] @n.x1.xout.xmco.nsg13_hv_pmos[vdss] @n.x1.xout.xmco.nsg13_hv_pmos[ids] @n.x1.xout.xmko.nsg13_lv_pmos[vds] @n.x1.xout.xmko.nsg13_lv_pmos[vdss] @n.x1.xout.xmko.nsg13_lv_pmos[ids] @n.x1.xout.xmct.nsg13_hv_pmos[vds] @n.x1.xout.xmct.nsg13_hv_pmos[vdss] @n.x1.xout.xmct.nsg13_hv_pmos[ids] @n.x1.xout.xmkt.nsg13_lv_pmos[vds] @n.x1.xout.xmkt.nsg13_lv_pmos[vdss] @n.x1.xout.xmkt.nsg13_lv_pmos[ids] @n.x1.xcore.xm1a.nsg13_lv_nmos[vds] @n.x1.xcore.xm1a.nsg13_lv_nmos[vdss] @n.x1.xcore.xm1a.nsg13_lv_nmos[ids] @n.x1.xcore.xm2a.nsg13_lv_nmos[vds] @n.x1.xcore.xm2a.nsg13_lv_nmos[vdss] @n.x1.xcore.xm2a.nsg13_lv_nmos[ids] @n.x1.xbias.xm9.nsg13_lv_nmos[vds] @n.x1.xbias.xm9.nsg13_lv_nmos[vdss] @n.x1.xbias.xm9.nsg13_lv_nmos[ids] @n.x1.xbias.xm10a.nsg13_lv_nmos[vds] @n.x1.xbias.xm10a.nsg13_lv_nmos[vdss] @n.x1.xbias.xm10a.nsg13_lv_nmos[ids] @n.x1.xamp.xmt.nsg13_lv_nmos[vds] @n.x1.xamp.xmt.nsg13_lv_nmos[vdss] @n.x1.xamp.xmt.nsg13_lv_nmos[ids] @n.x1.xamp.xma.nsg13_lv_nmos[vds] @n.x1.xamp.xma.nsg13_lv_nmos[vdss] @n.x1.xamp.xma.nsg13_lv_nmos[ids] @n.x1.xout.xnc.nsg13_lv_nmos[vds] @n.x1.xout.xnc.nsg13_lv_nmos[vdss] @n.x1.xout.xnc.nsg13_lv_nmos[ids] @n.x1.xbias.xm10b.nsg13_lv_nmos[ids]
 tran 50n 80u uic

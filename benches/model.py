@@ -44,11 +44,15 @@ class Failed(Exception):
     pass
 
 
+def read_in(path):
+    """A netlist of the project with its .include lines of analog/ read in."""
+    text = (ROOT / path).read_text()
+    return re.sub(r"(?im)^\.include\s+(analog/\S+)\s*$", lambda m: read_in(m[1]), text)
+
+
 def top_subckt():
-    """analog/dowref.spice with its wiring estimate read in, as the decks see it."""
-    text = (ROOT / "analog/dowref.spice").read_text()
-    wires = (ROOT / "analog/dowref_wires.spice").read_text()
-    return re.sub(r"(?im)^\.include\s+\S*dowref_wires\.spice\s*$", lambda _: wires, text)
+    """analog/dowref.spice as the decks see it: dowref_est carries the wiring estimate."""
+    return read_in("analog/dowref.spice")
 
 
 def wire_lines():
@@ -180,7 +184,7 @@ def check_deck(temp, points, pd_wave, fs_wave, tstop, name):
         "Xbfs fs_d fsi dvdd 0 sg13g2_buf_1",
         "Vio iout 0 0.55",
         "Vat atest 0 0.55",
-        "X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref",
+        "X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est",
     ])
     folder = deck(f"whole circuit at {temp:g} C", temp, body, ["i(Vio)", "v(avdd)"], tstop, RUN / name)
     t, y = ngspice(folder)

@@ -24,7 +24,7 @@ Xbts tsel_d tsel_in dvdd 0 sg13g2_buf_1
 Xbfs fs_d   fs_in   dvdd 0 sg13g2_buf_1
 Vio  iout   0 0.55
 Vat  atest  0 0.55
-X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est
 * 40 dB is 0.83 nA of ripple on 10 uA, where reltol 1e-4 allows 1 nA; with these, 10 uV
 * on AVDD (0.04 nA of ripple) read within 0.01 dB of the AC run at tt
 .option reltol=1e-6 abstol=1e-14 vntol=1e-8 trtol=1

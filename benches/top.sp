@@ -27,7 +27,7 @@ Vio  iout  nm 0
 * for the matching of its copies
 XMd  nm    nm 0 0 sg13_lv_nmos w=2u l=4u ng=1
 Vat  atest 0 0.55
-X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
+X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est
 * controller: Icarus runs the RTL; d_cosim puts the first node of a vector on the
 * port's MSB, so din = {rst_n, tdi, tck} and dout = {fs, tsel, pd}
 .model tmode d_cosim simulation="ivlng" sim_args=["$ROOT/build/dowref_tmode.vvp"]

@@ -71,6 +71,12 @@ def run_model(t, v):
     return data[:, 0] * 1e-6, data[:, 1], used
 
 
+def read_in(path):
+    """A netlist of the project with its .include lines of analog/ read in."""
+    text = (ROOT / path).read_text()
+    return re.sub(r"(?im)^\.include\s+(analog/\S+)\s*$", lambda m: read_in(m[1]), text)
+
+
 def run_transistors(t, v):
     """The whole circuit, schematic, at tt and 27 C, over the first TRANSISTOR_SPAN."""
     folder = WORK / "transistors"
@@ -79,8 +85,7 @@ def run_transistors(t, v):
     keep = t <= TRANSISTOR_SPAN
     points = " ".join(f"{a:.9g} {b:.6g}" for a, b in zip(t[keep], v[keep]))
     cells = [ROOT / f"analog/dowref_{name}.spice" for name in ("core", "bias", "amp", "start", "out", "ctl")]
-    top = (ROOT / "analog/dowref.spice").read_text().replace(
-        ".include analog/dowref_wires.spice", (ROOT / "analog/dowref_wires.spice").read_text())
+    top = read_in("analog/dowref.spice")
     deck = "\n".join([
         "dvfs, whole circuit",
         *(f".lib {MODELS}/{lib}" for lib in ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
@@ -98,7 +103,7 @@ def run_transistors(t, v):
         "Xbfs fs_d low dvdd 0 sg13g2_buf_1",
         "Vio iout 0 0.55",
         "Vat atest 0 0.55",
-        "X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref",
+        "X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est",
         ".control",
         "save i(Vio)",
         f"tran 50n {TRANSISTOR_SPAN:g} uic",
