@@ -535,3 +535,15 @@ about 5 % under its final 9.20 uA (XNP, the quarter of XND's area, sinks short a
 0.1 %, and the settling point falls to the pre-charge's cut at 12.3 us. Not mended: the
 row holds with 7.3 us to spare, and X10's 12 us target (Y2, partly done) is now missed at
 ss_cold too by 0.3 us.
+
+## F55 The macro's extraction read 15 dB less rejection at 1 MHz
+The first rejection run on the drawn macro (signoff sim of dowref_macro.toml macro_psrr at
+tt, commit 7425611 plus the macro) read 17.9 dB at 1 MHz against 32.9 dB in signoff/
+dowref.toml's psrr at tt; PF followed AVDD's ripple within -43.9 dB against -58.7 dB, every
+other node the same. PF's capacitance was the same in both extractions to 0.2 fF. The
+difference was one device: signoff's pex gives a transistor whose source and drain are
+both on PF (the half-size dummies XD2P and XD2N of the bypass) PF's whole Metal1 area and
+perimeter as its source junction, 126.68 um2 and 878.9 um; the cell's own extraction put
+it on the PMOS dummy (a junction to AVDD), the macro's on the NMOS dummy (to VSS). The
+same deck with that one line's as and ps set to its ad and pd read 32.87 dB. Not a
+design fault: a 'tool:' row in signoff/pending, and Figure 6 drawn both ways.
