@@ -7,6 +7,7 @@ include flow/tmode.mk
 include flow/layout.mk
 include flow/rules.mk
 include flow/sweeps.mk
+include flow/views.mk
 
 .PHONY: all build typ test psrr-known tmode model plots datasheet clean
 
