@@ -31,10 +31,16 @@ typ: build
 	@echo "|---|---|---|---|---|---|---|---|"
 	@for b in $(TYP_BENCHES) pd; do tail -n +3 build/signoff/dowref.sim.$$b/spec/table.md; done
 
-test: build rules-test psrr-known
-	@rc=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c || rc=1; \
+# signoff/dowref.toml, the longest, beside the other configurations run one after another,
+# each on every core; the logs are printed whole, in order, when all have ended
+test: build rules-test psrr-known views-test rnm-test
+	@mkdir -p build/test && rm -f build/test/*
+	@run() { n=$$(basename $$1 .toml); $(SIGNOFF) run $$1 > build/test/$$n.log 2>&1; echo $$? > build/test/$$n.rc; }; \
+	run signoff/dowref.toml & \
+	for c in $(filter-out signoff/dowref.toml,$(CONFIGS)); do run $$c; done; wait; \
+	rc=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/test/$$n.log; \
+	  [ "$$(cat build/test/$$n.rc 2>/dev/null)" = 0 ] || rc=1; \
 	done; exit $$rc
 
 # the psrr deck's measurement read on stand-ins of known rejection

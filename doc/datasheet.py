@@ -48,6 +48,7 @@ def main():
     run = sys.argv[1]
     folder = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/signoff"
     whole = values(folder / "dowref")
+    macro = values(folder / "dowref_macro")
     own = {cell: values(folder / cell) for cell, *_ in CELLS}
     ext, mod = f"extraction, {run}", f"model against extraction, {run}"
     table = [
@@ -60,6 +61,8 @@ def main():
 
     add("Output current IOUT", span(whole["iout_range"], r"tt temp=27 vdd=1\.(14|32)", 4), "uA",
         "four corners, -40, 27, 125 C, 1.14 and 1.32 V; typ tt 27 C at 1.14 / 1.32 V", ext)
+    add("Output current IOUT, the macro extracted", span(macro["macro_iout"], r"tt temp=27 vdd=1\.(14|32)", 4), "uA",
+        "signoff/dowref_macro.toml: the whole macro extracted flat; as above", ext)
     add("IOUT change, 1.14 to 1.32 V", span(whole["line_reg"], "tt"), "%", "four corners; typ tt", ext)
     add("IOUT mismatch, sigma/mean", ("", number(whole["mismatch_sigma"][0][1] * 100), ""), "%",
         "tt, 30 seeded samples, untrimmed", ext)

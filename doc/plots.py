@@ -1,7 +1,10 @@
 """Figures 1 to 3 and 6 of the datasheet from sign-off runs (make plots); Figure 4 is make
-layout's, Figure 5 make model's. Each figure's caption names the commit it was made at."""
+layout's, Figure 5 make model's. Each figure's caption names the commit it was made at.
+Figures 1 and 6 run on the macro's extraction (signoff/dowref_macro.toml), 2 and 3 on
+signoff/dowref.toml's six extracted cells."""
 
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -26,9 +29,9 @@ def commit():
     return head + ("+changes" if dirty.strip() else "")
 
 
-def sim(bench, corners, *extra):
+def sim(bench, corners, *extra, config="signoff/dowref.toml"):
     folder = OUT / bench
-    done = subprocess.run(["signoff", "sim", "signoff/dowref.toml", bench, "--corner", ",".join(corners), "-j", "6",
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", "6",
                            "--out", str(folder), *extra], cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{bench}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
@@ -37,10 +40,11 @@ def sim(bench, corners, *extra):
 
 
 def iout_against_temperature(tag):
-    folder = sim("iout", CORNERS, "--at", "temp=" + ",".join(map(str, TEMPS)), "--at", "vdd=1.14,1.32", "--samples", "0")
+    folder = sim("macro", CORNERS, "--at", "temp=" + ",".join(map(str, TEMPS)), "--at", "vdd=1.14,1.32",
+                 config="signoff/dowref_macro.toml")
     values = {}
     for row in csv.DictReader(open(folder / "spec/values.csv")):
-        if row["row"] != "iout_range":
+        if row["row"] != "macro_iout":
             continue
         corner, temp, vdd = re.match(r"(\S+) temp=(\S+) vdd=(\S+)", row["where"]).groups()
         values[(corner, float(vdd), float(temp))] = float(row["value"])
@@ -56,7 +60,7 @@ def iout_against_temperature(tag):
     axis.set_ylabel("IOUT (uA), IOUT at 0.55 V")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower center")
-    axis.set_title(f"Figure 1. IOUT against temperature, core extracted (iout bench, {tag})", fontsize=9)
+    axis.set_title(f"Figure 1. IOUT against temperature, the macro extracted (macro bench, {tag})", fontsize=9)
     figure.tight_layout()
     figure.savefig(FIGURES / "1_iout_temperature.png")
 
@@ -69,7 +73,7 @@ def start_and_restart(tag):
         data = np.loadtxt(run / "check_restarts/wave.txt")
         model = np.array([line.split() for line in (run / "model/restarts.log").read_text().splitlines()
                           if re.match(r"^\d", line)], dtype=float)
-        axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e6, color="black", lw=0.9, label="transistors, core extracted")
+        axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e6, color="black", lw=0.9, label="transistors, six cells extracted")
         axis.plot(model[:, 0], model[:, 1] * 1e6, color="tab:red", lw=0.9, label="model")
         for start, stop, name in ((50, 60, "pd"), (90, 100, "fs")):
             axis.axvspan(start, stop, color="0.9", zorder=0)
@@ -99,17 +103,44 @@ def loop_gain(tag):
     for axis in (gain, phase):
         axis.grid(alpha=0.3, which="both")
     gain.legend(fontsize=8)
-    gain.set_title(f"Figure 3. Loop gain broken at PG, core extracted (loop bench, {tag})", fontsize=9)
+    gain.set_title(f"Figure 3. Loop gain broken at PG, six cells extracted (loop bench, {tag})", fontsize=9)
     figure.tight_layout()
     figure.savefig(FIGURES / "3_loop_gain.png")
 
 
+# signoff's extraction gives the one shorted dummy on PF the net's Metal1 area as a junction
+# (signoff/pending, signoff_pex_shorted_device); the same deck again with its drawn area
+SHORTED = re.compile(r"^(X\S+ (xout_pf) \S+ (xout_pf) .*?ad=(\S+) pd=(\S+)) as=\S+ ps=\S+", re.M)
+
+
+def drawn_junction(run):
+    """The run's deck once more in a folder beside it, the shorted device's source at its drain's size."""
+    again = run.parent / (run.name + "_drawn")
+    again.mkdir(exist_ok=True)
+    cells, found = SHORTED.subn(lambda m: f"{m[1]} as={m[4]} ps={m[5]}", (run / "cells.spice").read_text())
+    if found != 1:
+        sys.exit(f"make plots: {found} shorted devices on PF in {run}/cells.spice, one expected")
+    (again / "cells.spice").write_text(cells)
+    (again / "run.sp").write_text((run / "run.sp").read_text())
+    spiceinit = run.parent.parent.parent / "spice"
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=again, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(spiceinit), "PDK": "ihp-sg13g2"})
+    (again / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode or not (again / "rejection.txt").exists():
+        sys.exit(f"make plots: the rerun in {again} failed")
+    return again
+
+
 def rejection(tag):
-    folder = sim("psrr", CORNERS)
+    folder = sim("macro_psrr", CORNERS, config="signoff/dowref_macro.toml")
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner, color in zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:green")):
-        data = np.loadtxt(folder / "spec/psrr" / corner / "rejection.txt")
-        axis.semilogx(data[:, 0], data[:, 1], color=color, label=corner)
+        run = folder / "spec/macro_psrr" / corner
+        drawn = np.loadtxt(drawn_junction(run) / "rejection.txt")
+        data = np.loadtxt(run / "rejection.txt")
+        axis.semilogx(drawn[:, 0], drawn[:, 1], color=color, label=corner)
+        axis.semilogx(data[:, 0], data[:, 1], color=color, lw=0.7, ls=":")
+    axis.plot([], [], color="0.3", lw=0.7, ls=":", label="as extracted, PF's dummy with a false junction")
     axis.axhline(20, color="0.5", lw=0.6, ls="--", label="design target: no dip under 20 dB")
     axis.plot([1e6], [40], "v", color="0.3", label="row: 40 dB at 1 MHz")
     axis.set_xlim(1e3, 1e7)
@@ -117,8 +148,8 @@ def rejection(tag):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("relative rejection (dVDD/VDD)/(dIOUT/IOUT) (dB)")
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7, ncol=3, loc="upper center")
-    axis.set_title(f"Figure 6. Supply rejection, AC, core extracted (psrr bench, {tag})", fontsize=9)
+    axis.legend(fontsize=7, ncol=2, loc="upper center")
+    axis.set_title(f"Figure 6. Supply rejection, AC, the macro extracted (macro_psrr bench, {tag})", fontsize=9)
     figure.tight_layout()
     figure.savefig(FIGURES / "6_rejection.png")
 

@@ -16,14 +16,17 @@ key, the real-number model and the figures.
 
 Status: the whole circuit is built as transistors with the controller as RTL; all six
 analog cells (the core, bias, amplifier, start-up, output block and level shifters) are
-drawn, each passes DRC and LVS and runs extracted in every deck of the sign-off, with an
-estimated wiring capacitance left only on the nets between them. Each cell also has its
-own configuration with one row on that cell. A real-number model is fitted on block runs
-and held to the whole circuit at every corner; the controller has its own bench and
-reset test and goes through the stock OpenROAD flow. signoff/pending, which CI prints,
-lists the stretch row that is not met (seven attempts recorded in doc/attempts/
-psrr_1meg.md, over two designs of the output block), the macro not built yet, two rows on
-the kit's DRC deck and one on signoff's extraction.
+drawn, each passes DRC and LVS and runs extracted in every deck of the sign-off, with the
+wiring between them taken from the drawn macro's extraction. Each cell also has its own
+configuration with one row on that cell, and the macro, the six cells placed and wired
+(layout/dowref.py), is extracted whole in its own. The views a die takes (the macro's
+LEF abstract and GDS, a Verilog stub with the model behind the same ports, an xschem
+symbol, the controller's routed GDS) are built by `make views`. A real-number model is
+fitted on block runs and held to the whole circuit at every corner; the controller has
+its own bench and reset test and goes through the stock OpenROAD flow. signoff/pending,
+which CI prints, lists the stretch row that is not met (seven attempts recorded in
+doc/attempts/psrr_1meg.md, over two designs of the output block), two rows on the kit's
+DRC deck and two on signoff's extraction.
 
 ## Block diagram
 
@@ -54,13 +57,17 @@ the kit's DRC deck and one on signoff's extraction.
 | analog/dowref_start.spice | the start-up: sense copy, thick-oxide sink, NOR, kick |
 | analog/dowref_out.spice | the re-mirror onto PO, the copies' gate PF filtered from PO through two sections with a timed bypass and a pre-charge, the cascoded IOUT and ATEST copies (thick oxide), their low-passed cascode bias chains, ATEST's switch and the steering of its copy to VSS while the route is off |
 | analog/dowref_ctl.spice | level shifters and the DVDD sense |
-| analog/dowref.spice, analog/dowref_wires.spice | the analog top that wires the six cells; the estimated wiring on the nets between them |
+| analog/dowref.spice, analog/dowref_cells.spice | the analog top, the six cells wired: dowref, the macro's schematic, and dowref_est, the same with the wiring between the cells, which the decks simulate |
+| analog/dowref_wires.spice, analog/wires.py | the wiring capacitance on the nets between the cells, written by analog/wires.py from the macro's extraction less the cells' own (`make wires`) |
+| layout/dowref.py | the macro: the six drawn cells placed, the AVDD and VSS rings, the straps and spines, the routes between the cells, the pins on Metal3 at the bottom edge |
 | layout/dowref_core.py, layout/dowref_amp.py, layout/dowref_bias.py, layout/dowref_start.py, layout/dowref_out.py, layout/dowref_ctl.py | the six drawn cells, one klayout.db script each (the kit's npn13G2 cell and PCells) |
 | layout/prims.py | the drawing primitives that the six scripts share: box, via, label, contacts, a contacted MOS unit, a single finger with its gate contact, a supply rail, the kit's cells, the GDS and PNG writers |
 | layout/rules.py | the project's own measure of LU.b and the wide-metal spacing, which the kit's deck misses in part; tests in tests/test_rules.py |
 | rtl/dowref_tmode.sv, rtl/dowref_tmode_cosim.sv | the test controller and its d_cosim wrapper |
 | tb/dowref_tmode_tb.sv, tb/dowref_tmode_reset_tb.sv | the controller's self-checking bench with the model, and its reset test (Icarus) |
 | model/dowref_rnm.sv, tb/dowref_rnm_tb.sv | the real-number model, and the bench that plays a supply and mode sequence into it |
+| model/dowref.sv, tb/dowref_tb.sv | the model behind the macro's own eight ports (the stub's), with the DVDD sense; its self-checking bench, placed as a die's netlist places the stub (Icarus and Verilator) |
+| layout/views.py, flow/views.mk | the views a die takes, built and never committed: the macro's LEF abstract, Verilog stub, xschem symbol and pin table; the controller's routed GDS; tests in tests/test_views.py with tests/cases/dowref_sym.sch |
 | benches/model.py | the sign-off bench model: the fit on block runs and the comparison with the whole circuit |
 | model/dvfs.py | `make model`: DVFS supply sequences on the model, doc/dvfs.md and Figure 5 |
 | flow/config.mk, flow/dowref_tmode.sdc, flow/run.sh, flow/*.tcl | the controller through the stock OpenROAD flow, the sign-off bench flow |
@@ -68,6 +75,7 @@ the kit's DRC deck and one on signoff's extraction.
 | benches/*.sp | plain ngspice decks: one a row (iout, linereg, startup, iq, pd, tcopy, psrr, loop, top), core for the drawn core's row, margins (device margins, schematic only), blk_ctl and blk_tmode block decks; the mode pins come from the kit's sg13g2_buf_1 on DVDD |
 | benches/crossed.toml | the crossed corners of `make corners` |
 | signoff/dowref.toml | the whole circuit's sign-off, all six cells extracted; includes the project's equal copy of its locked limits |
+| signoff/dowref_macro.toml | the macro's sign-off (kind analog): DRC, LVS and extraction of the whole, its LEF, the committed wiring estimate against the one rebuilt, and its locked row macro_iout; benches/macro.sp, and benches/macro_psrr.sp for the datasheet's rejection curve |
 | signoff/dowref_core.toml, dowref_amp.toml, dowref_bias.toml, dowref_start.toml, dowref_out.toml, dowref_ctl.toml | each drawn cell's own sign-off (kind analog): DRC, LVS, extraction and its one locked row, with the cell extracted and the other five schematic (the amplifier's: all six extracted, as its row asks) |
 | signoff/pending | what is not met or not built yet, with its best figure and reason |
 | tests/faults/ | planted faults (patches), each starting with "deliberate test bug" |
@@ -83,7 +91,8 @@ the kit's DRC deck and one on signoff's extraction.
   judges every figure against the locked rows. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is on the
   pending list.
-- ngspice 45 with its d_cosim Icarus shim (ivlng.so), Icarus Verilog 13, the IHP SG13G2
+- ngspice 45 with its d_cosim Icarus shim (ivlng.so), Icarus Verilog 13, Verilator 5 and
+  xschem 3.4 (the model behind the macro's ports, the symbol's test), the IHP SG13G2
   kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with Yosys, OpenROAD and
   KLayout, Python with the klayout module (PYTHON_EXE), GNU make, python3 with NumPy;
   matplotlib for the figures (`make model`, `make plots` install it in build/).
@@ -94,16 +103,22 @@ the kit's DRC deck and one on signoff's extraction.
 make typ      # the rows' benches at tt (pd at ff_hot), then a table
 make test     # the tests: build (the controller, the six drawn cells and their rule
               # check), the rule script's tests, psrr read on stand-ins of known
-              # rejection, then `signoff run` whole on each configuration
-make layout   # build/gds/CELL.gds for the six cells, redrawn when a script changes;
-              # doc/dowref_core_layout.png and build/png/CELL.png; the rule check on each
-make lvs      # signoff's LVS of each drawn cell;  make pex: their extractions
+              # rejection, the views' tests and the model's bench behind the macro's
+              # ports, then `signoff run` whole on each configuration
+make layout   # build/gds/CELL.gds for the six cells and the macro, redrawn when a script or
+              # a placed cell changes; doc/dowref_core_layout.png, doc/dowref_layout.png
+              # and build/png/CELL.png; the rule check on each
+make lvs      # signoff's LVS of each drawn cell and the macro;  make pex: their extractions
+make wires    # analog/dowref_wires.spice from the macro's extraction
 make corners  # the crossed corners, recorded in doc/corners.md (not gated)
 make mc       # mismatch at every locked corner and by block, recorded in doc/mc.md
 make model    # DVFS sequences on the model against 100 us of transistors, doc/dvfs.md
 make tmode    # the controller's bench and reset test in Icarus, and its d_cosim deck
 make plots    # Figures 1 to 3 and 6 of the datasheet from signoff sim runs
 make datasheet RUN="..."   # the datasheet's characteristics from build/signoff
+make views    # build/views/: the macro's GDS with dowref.lef, dowref.v, dowref.sym and
+              # pins.md; dowref_tmode.gds from the flow (run again when its inputs change)
+make datasheet-pins        # build/views/pins.md into the datasheet's pin section
 ```
 
 `.ci/run` installs what is missing, runs `make test` with an empty HOME, prints
