@@ -38,6 +38,21 @@ T_PD = (50e-6, 60e-6)                    # pd high
 T_FS = (100e-6, 110e-6)                  # fs high
 T_END = 150e-6
 AFTER = 20e-6                            # the compared point after each release
+# the supply AC run and its fit: five poles, the fit's error over |h| at most FIT_RMS rms and
+# FIT_MAX at any frequency (three poles missed by 6 to 14 % rms at the four corners, four
+# by 0.2 to 3.7 % rms and up to 7.4 %: trial fits on the AC runs of the files of this change)
+AC_SPAN = (1e3, 10e6)                    # Hz
+AC_PER_DECADE = 20
+SUPPLY_POLES = 5
+FIT_RMS, FIT_MAX = 0.02, 0.05
+W_SCALE = 2 * math.pi * 1e6              # rad/s, s's scale in the fit
+RIPPLE = (1e6, 10e-3, 16)                # Hz, V, periods: the model's own 1 MHz ripple, as psrr.sp's
+
+
+# the whole circuit's nets at the restarts' end: guesses for the supply AC run's operating point
+AC_NODES = ("pg", "d1", "vb1", "vb2", "nt", "nr", "ve", "ks",
+            *(f"xout.{node}" for node in ("po", "p1", "pf", "nd", "pk", "tm", "vcp", "vbg", "vb", "vbt", "ng", "yb",
+                                          "yt", "vq", "vr", "byd")))
 
 
 class Failed(Exception):
@@ -170,7 +185,8 @@ def fit_run(temp):
     return result
 
 
-def check_deck(temp, points, pd_wave, fs_wave, tstop, name):
+def check_deck(temp, points, pd_wave, fs_wave, tstop, name, nodes=()):
+    """The whole circuit; returns time, IOUT and the listed nets of X1 at the run's end."""
     body = "\n".join([
         top_subckt(),
         f"Va avdd 0 {pwl(points)}",
@@ -186,24 +202,26 @@ def check_deck(temp, points, pd_wave, fs_wave, tstop, name):
         "Vat atest 0 0.55",
         "X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est",
     ])
-    folder = deck(f"whole circuit at {temp:g} C", temp, body, ["i(Vio)", "v(avdd)"], tstop, RUN / name)
+    saves = ["i(Vio)", "v(avdd)", *(f"v(x1.{node})" for node in nodes)]
+    folder = deck(f"whole circuit at {temp:g} C", temp, body, saves, tstop, RUN / name)
     t, y = ngspice(folder)
-    return t, y[:, 0]
+    return t, y[:, 0], {node: float(y[-1, 2 + k]) for k, node in enumerate(nodes)}
 
 
 def check_settled(temp):
     points, windows, tstop = supply_steps(CHECK_SUPPLIES, 20e-6)
-    t, iout = check_deck(temp, points, [(0, 0)], [(0, 0)], tstop, f"check_{temp:g}C")
+    t, iout, _ = check_deck(temp, points, [(0, 0)], [(0, 0)], tstop, f"check_{temp:g}C")
     return {v: mean(t, iout, w) for v, w in zip(CHECK_SUPPLIES, windows)}
 
 
 def check_restarts():
+    """The restarts; the run ends 40 us after fs, settled with the bypass open, and its last
+    values seed the supply AC run's operating point."""
     points = [(0.0, 0.0), (TRAMP, VDD)]
-    t, iout = check_deck(TEMP, points, pulse(*T_PD, DVDD), pulse(*T_FS, DVDD), T_END, "check_restarts")
-    return t, iout
+    return check_deck(TEMP, points, pulse(*T_PD, DVDD), pulse(*T_FS, DVDD), T_END, "check_restarts", AC_NODES)
 
 
-def out_deck(body, analysis, saves, folder, written=None):
+def out_deck(body, analysis, saves, folder):
     """dowref_out with its wiring estimate, the mode pins at AVDD's levels."""
     folder.mkdir(parents=True, exist_ok=True)
     text = "\n".join([
@@ -222,20 +240,16 @@ def out_deck(body, analysis, saves, folder, written=None):
         ".control",
         "save " + " ".join(saves),
         analysis,
-        "wrdata wave.txt " + " ".join(written or saves),
+        "wrdata wave.txt " + " ".join(saves),
         ".endc",
         ".end", ""])
     (folder / "deck.sp").write_text(text)
     return folder
 
 
-# dowref_out's nodes at the end of its run: guesses for the filter's operating point
-OUT_NODES = ("po", "p1", "pf", "nd", "pk", "tm", "vcp", "vbg", "vb", "vbt", "ng", "yb", "yt", "vq", "vr")
-
-
 def out_open():
     """The fit blocks driving dowref_out through the check's restarts: the bypass opens
-    when byd falls; PG and dowref_out's nodes at the end for the filter's operating point."""
+    when byd falls."""
     points = [(0.0, 0.0), (TRAMP, VDD)]
     body = "\n".join([
         fit_subckt(),
@@ -243,11 +257,10 @@ def out_open():
         f"Vpd pd 0 {pwl(pulse(*T_PD, VDD))}",
         f"Vfs fs 0 {pwl(pulse(*T_FS, VDD))}",
         "X1 avdd 0 pg vb2 pd pdb fs fsb ks fit_blocks"])
-    saves = ["v(xout.byd)", "v(pg)", "v(avdd)", *(f"v(xout.{node})" for node in OUT_NODES)]
+    saves = ["v(xout.byd)", "v(pg)", "v(avdd)"]
     folder = out_deck(body, f"tran 50n {T_END:.9g} uic", saves, RUN / "out_open")
     t, y = ngspice(folder)
     byd, pg, avdd = y[:, 0], y[:, 1], y[:, 2]
-    ends = {node: float(y[-1, 3 + k]) for k, node in enumerate(OUT_NODES)}
     t114 = float(t[np.argmax(avdd >= 1.14)])
     opens = {}
     for label, start, end in (("up", t114, T_PD[0]), ("pd", T_PD[1] + 5e-9, T_FS[0]), ("fs", T_FS[1] + 5e-9, T_END)):
@@ -259,75 +272,172 @@ def out_open():
         k = np.nonzero(inside)[0][np.nonzero(high)[0][-1]]
         edge = t[k] + (byd[k] - 0.5 * VDD) / (byd[k] - byd[k + 1]) * (t[k + 1] - t[k])
         opens[label] = float(edge - start)
-    return opens, mean(t, VDD - pg, (T_END - 2e-6, T_END)), ends
+    return opens, mean(t, VDD - pg, (T_END - 2e-6, T_END))
 
 
-def poles(f, h):
-    """Two real poles, a gain and a feedthrough through h (complex least squares, on a grid
-    of both poles): h = k / ((1 + s tau1) (1 + s tau2)) + d. The feedthrough is PF's
-    capacitance to VSS over its whole, which the poles leave above them."""
-    s = 2j * math.pi * f
-    best = (math.inf,)
-    for grid in (np.geomspace(1e-9, 1e-4, 251), None):
-        if grid is None:
-            grid = np.geomspace(best[2] / 1.1, best[1] * 1.1, 201)
-        for tau1 in grid:
-            tau2 = grid[grid <= tau1]
-            a = 1 / ((1 + s[None, :] * tau1) * (1 + s[None, :] * tau2[:, None]))
-            # k and d by least squares over real and imaginary parts
-            aa, a1, n = (abs(a) ** 2).sum(1), a.real.sum(1), len(f)
-            ay, y1 = (a.real * h.real + a.imag * h.imag).sum(1), h.real.sum()
-            det = aa * n - a1 * a1
-            k, d = (ay * n - a1 * y1) / det, (aa * y1 - a1 * ay) / det
-            error = np.sqrt((abs(k[:, None] * a + d[:, None] - h[None, :]) ** 2).mean(1))
-            j = int(np.argmin(error))
-            if error[j] < best[0]:
-                best = (float(error[j]), float(tau1), float(tau2[j]), float(k[j]), float(d[j]))
-    return best
-
-
-def out_filter(vsg_pg, ends):
-    """(AVDD - PF) over (AVDD - PO) with the bypass open, AVDD's AC at PG's settled VSG."""
+def supply_ac(ends, i_end):
+    """IOUT's relative response to AVDD, (dIout/Iout) / (dAVDD/AVDD), the inverse of the
+    rejection as psrr.sp defines it: the whole circuit at the restarts' end, settled with the
+    bypass open, its operating point from guesses at that run's last values as psrr.sp takes
+    its own (reltol 1e-3, 1 Tohm on every node, doc/failures.md, F12)."""
     body = "\n".join([
-        # guesses from the run's end, reltol 1e-3 and 1 Tohm on every node, as the psrr
-        # deck's operating point (doc/failures.md, F12): at reltol 1e-4 the op fell back to
-        # a pseudo-transient that left the timer's node half charged (byd high at ss_cold)
-        ".nodeset " + " ".join(f"v(xout.{node})={value:.6g}" for node, value in ends.items()),
+        top_subckt(),
+        ".nodeset " + " ".join(f"v(x1.{node})={value:.6g}" for node, value in ends.items()),
         ".option reltol=1e-3 rshunt=1e12",
         f"Va avdd 0 dc {VDD:.9g} ac 1",
-        f"Vpg pg 0 dc {VDD - vsg_pg:.9g}",
-        "Vpd pd 0 0",
-        "Vfs fs 0 0",
-        "Vks ks 0 0"])
-    analysis = "\n".join([
+        f"Vd dvdd 0 dc {DVDD:.9g}",
+        "Vlow low 0 0",
+        "Xbpd pd_d low dvdd 0 sg13g2_buf_1",
+        "Xbts tsel_d low dvdd 0 sg13g2_buf_1",
+        "Xbfs fs_d low dvdd 0 sg13g2_buf_1",
+        "Vio iout 0 0.55",
+        "Vat atest 0 0.55",
+        "X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est"])
+    folder = RUN / "supply_ac"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join([
+        f"whole circuit, AVDD to IOUT at {TEMP:g} C",
+        f'.include "{HEADER}"',
+        f".temp {TEMP:g}",
+        f'.include "{NETLIST}"',
+        body,
+        ".control",
+        "save i(Vio) v(avdd) v(x1.xout.byd)",
         "op",
-        "print v(xout.byd) v(xout.tm) v(xout.po) v(xout.pf)",
-        "ac dec 20 1k 100meg",
-        "let h = (v(avdd) - v(xout.pf)) / (v(avdd) - v(xout.po))"])
-    folder = out_deck(body, analysis, ["v(avdd)", "v(xout.pf)", "v(xout.po)", "v(xout.byd)", "v(xout.tm)"],
-                      RUN / "out_filter", written=["h"])
+        "print i(Vio) v(x1.xout.byd)",
+        f"ac dec {AC_PER_DECADE} {AC_SPAN[0]:g} {AC_SPAN[1]:g}",
+        "let h = i(Vio) / v(avdd)",
+        "wrdata wave.txt h",
+        ".endc",
+        ".end", ""]))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|aborted", line)]
     if done.returncode or bad or not (folder / "wave.txt").exists() or f"TEMP = {TEMP:f}" not in log:
-        raise Failed(f"ngspice in out_filter: {bad[0] if bad else 'exit ' + str(done.returncode)}")
-    byd = re.search(r"(?m)^v\(xout\.byd\)\s*=\s*(\S+)", log)
+        raise Failed(f"ngspice in supply_ac: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    iop = re.search(r"(?m)^i\(vio\)\s*=\s*(\S+)", log)
+    byd = re.search(r"(?m)^v\(x1\.xout\.byd\)\s*=\s*(\S+)", log)
     if not byd or float(byd[1]) > 0.5 * VDD:
-        raise Failed("the bypass is not open at the filter's operating point")
-    for node in ("po", "pf"):
-        at = re.search(rf"(?m)^v\(xout\.{node}\)\s*=\s*(\S+)", log)
-        if not at or abs(float(at[1]) - ends[node]) > 5e-3:
-            raise Failed(f"the filter's operating point puts {node} more than 5 mV from the run's end")
+        raise Failed("the bypass is not open at the supply AC run's operating point")
+    if not iop or abs(float(iop[1]) - i_end) > 0.005 * i_end:
+        raise Failed(f"the supply AC run's operating point is more than 0.5 % from the restarts' end ({i_end * 1e6:.4f} uA)")
     data = np.loadtxt(folder / "wave.txt")
-    f, h = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    # down to -20 dB, above the feedthrough's floor (near -30 dB)
-    keep = np.cumprod(abs(h) >= 0.1) > 0
-    error, tau1, tau2, gain, feed = poles(f[keep], h[keep])
-    if error > 0.01:
-        raise Failed(f"two real poles miss the filter by {error * 100:.2f} % rms")
-    f3 = float(np.interp(-1 / math.sqrt(2), -abs(h), f))
-    return {"tau1": tau1, "tau2": tau2, "gain": gain, "feed": feed, "error": error, "tau_3db": 1 / (2 * math.pi * f3)}
+    return data[:, 0], (data[:, 1] + 1j * data[:, 2]) * VDD / float(iop[1]), float(iop[1])
+
+
+def basis(x, poles):
+    """The fit's real basis over x: 1 / (x - p) for a real pole; for a complex pair, given
+    once with its imaginary part above zero, the sum of its two fractions and j times their
+    difference."""
+    cols = []
+    for p in poles:
+        if p.imag == 0:
+            cols.append(1 / (x - p.real))
+        else:
+            cols += [1 / (x - p) + 1 / (x - p.conjugate()), 1j / (x - p) - 1j / (x - p.conjugate())]
+    return np.array(cols).T
+
+
+def realization(poles):
+    """A and b of a real state space whose transfer c (x - A)^-1 b is the basis weighted by c."""
+    n = sum(1 if p.imag == 0 else 2 for p in poles)
+    a, b, k = np.zeros((n, n)), np.zeros(n), 0
+    for p in poles:
+        if p.imag == 0:
+            a[k, k], b[k], k = p.real, 1.0, k + 1
+        else:
+            a[k:k + 2, k:k + 2] = [[p.real, p.imag], [-p.imag, p.real]]
+            b[k], k = 2.0, k + 2
+    return a, b
+
+
+def lstsq(a, b):
+    """Real least squares of a complex system."""
+    return np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]), rcond=None)[0]
+
+
+def vector_fit(f, h, npoles, rounds=40):
+    """h = d + e x + sum c_k basis_k(x), x = s / W_SCALE, by vector fitting (B. Gustavsen and
+    A. Semlyen, Rational approximation of frequency domain responses by vector fitting, IEEE
+    Trans. Power Delivery 14, 1999) on the error over |h|: each round moves the poles to the
+    zeros of sigma, from pairs spread over the span; a pole in the right half-plane is mirrored.
+    The e x term is IOUT's capacitive feedthrough, still rising at 10 MHz."""
+    x = 2j * math.pi * f / W_SCALE
+    weight = 1 / abs(h)
+    poles = [complex(-b / 100, b) for b in np.geomspace(0.005, 5, npoles // 2)] + [complex(-1.0, 0.0)] * (npoles % 2)
+    for _ in range(rounds):
+        phi = basis(x, poles)
+        rows = np.hstack([phi, np.ones((len(x), 1)), x[:, None], -h[:, None] * phi])
+        sigma = lstsq(rows * weight[:, None], h * weight)[-phi.shape[1]:]
+        a, b = realization(poles)
+        poles = [complex(-abs(r.real), r.imag) for r in np.linalg.eigvals(a - np.outer(b, sigma)) if r.imag >= 0]
+    rows = np.hstack([basis(x, poles), np.ones((len(x), 1)), x[:, None]])
+    coef = lstsq(rows * weight[:, None], h * weight)
+    fit = {"poles": poles, "c": coef[:-2], "d": float(coef[-2]), "e": float(coef[-1])}
+    return fit, abs(response(fit, x) - h) / abs(h)
+
+
+def response(fit, x):
+    return basis(x, fit["poles"]) @ fit["c"] + fit["d"] + fit["e"] * x
+
+
+def roots_of(fit):
+    """The poles and the zeros (rad/s) of d + sum c_k basis_k, the feedthrough left out."""
+    a, b = realization(fit["poles"])
+    return np.linalg.eigvals(a) * W_SCALE, np.linalg.eigvals(a - np.outer(b, fit["c"]) / fit["d"]) * W_SCALE
+
+
+def sections(roots):
+    """Roots (rad/s) as the model's sections: each conjugate pair and each two real roots of
+    one sign as (F Hz, Q), the roots of 1 + s / (Q 2 pi F) + (s / (2 pi F))^2, lowest F
+    first; a real root left over as F Hz, the root of 1 + s / (2 pi F)."""
+    pairs = [(r, r.conjugate()) for r in roots if r.imag > 0]
+    single = []
+    for side in (-1, 1):
+        real = sorted((r.real for r in roots if r.imag == 0 and np.sign(r.real) == side), key=abs)
+        pairs += [(real[k], real[k + 1]) for k in range(0, len(real) - 1, 2)]
+        single += real[len(real) // 2 * 2:]
+    out = []
+    for r1, r2 in sorted(pairs, key=lambda pair: abs(pair[0] * pair[1])):
+        w = math.sqrt((r1 * r2).real)
+        out.append((w / (2 * math.pi), -w / (r1 + r2).real))
+    return out, [-r / (2 * math.pi) for r in single]
+
+
+def supply_term(fit, gamma, i_op):
+    """The model's supply term at the corner: the fitted relative response less its static
+    slope, plus GAMMA's, as sections of DC gain 1 that AVDD passes before GAMMA, and the
+    feedthrough as a capacitance from AVDD into IOUT."""
+    q = gamma * VDD / (1 + gamma * (VDD - 1.2))          # the model's static relative slope
+    if abs(gamma) < 1e-3:
+        raise Failed(f"GAMMA {gamma * 100:.3f} %/V: the supply term's sections can't ride on a static slope near zero")
+    h0 = float(response(fit, np.zeros(1)).real[0])
+    # 1 + (H - H0) / q without the feedthrough: d' = 1 + (d - H0) / q, c' = c / q
+    poles, zeros = roots_of({"poles": fit["poles"], "c": fit["c"] / q, "d": 1 + (fit["d"] - h0) / q})
+    params = {}
+    for kind, roots in (("P", poles), ("Z", zeros)):
+        pairs, single = sections(roots)
+        if len(pairs) != 2 or len(single) != 1:
+            raise Failed(f"the supply term's {'poles' if kind == 'P' else 'zeros'} don't fall into two pairs and one: "
+                         + ", ".join(f"{r / (2 * math.pi * 1e3):.4g} kHz" for r in roots))
+        for k, (freq, quality) in enumerate(pairs, 1):
+            params |= {f"F{kind}{k}": freq, f"Q{kind}{k}": quality}
+        params[f"F{kind}3"] = single[0]
+    params["C_FT"] = fit["e"] / W_SCALE * i_op / VDD
+    return params, h0, q
+
+
+def term(params, s, q, i_op):
+    """The model's relative response to AVDD at s (rad/s): the sections as
+    model/dowref_rnm.sv writes them times the static slope q, plus the feedthrough."""
+    g = np.ones_like(s)
+    for k in (1, 2):
+        for kind, power in (("Z", 1), ("P", -1)):
+            w, quality = 2 * math.pi * params[f"F{kind}{k}"], params[f"Q{kind}{k}"]
+            g = g * (1 + s / (quality * w) + (s / w) ** 2) ** power
+    g = g * (1 + s / (2 * math.pi * params["FZ3"])) / (1 + s / (2 * math.pi * params["FP3"]))
+    return q * g + params["C_FT"] * s * VDD / i_op
 
 
 def mean(t, y, window):
@@ -464,20 +574,81 @@ def sampled(points, pd_wave, fs_wave, temp, tstop, step=0.05e-6):
     return [(t * 1e6, v, temp, int(p), 0, int(f)) for t, v, p, f in zip(times, avdd, pd, fs)]
 
 
+def restarts_and_supply():
+    """The restarts, then the supply AC run from their end."""
+    t, iout, ends = check_restarts()
+    return t, iout, supply_ac(ends, float(iout[-1]))
+
+
+def model_ripple(params):
+    """The model's rejection of RIPPLE on AVDD from 20 us after the bypass's opening, read
+    over whole periods with the drift removed, as psrr.sp reads the transistors'; at 1.14 V
+    the ripple rides 20 mV higher, as the model holds IOUT at zero below 1.14 V."""
+    freq, amp, periods = RIPPLE
+    step = 10e-9
+    level = max(VDD, 1.14 + 2 * amp)
+    t0 = TRAMP + params["T_OPEN"] + 20e-6
+    t1 = t0 + 20e-6
+    times = np.arange(0.0, t1 + periods / freq, step)
+    avdd = np.minimum(times / TRAMP, 1.0) * level + np.where(times >= t0, amp * np.sin(2 * math.pi * freq * (times - t0)), 0.0)
+    t_m, i_m = run_model(params, [(t * 1e6, v, TEMP, 0, 0, 0) for t, v in zip(times, avdd)], "ripple")
+    inside = t_m >= t1 - step / 2
+    ts, y = t_m[inside], i_m[inside]
+    half = len(ts) // 2
+    slope = (y[half:].mean() - y[:half].mean()) / (ts[half:].mean() - ts[:half].mean())
+    y = y - y[:half].mean() - slope * (ts - ts[:half].mean())
+    ripple = 2 * abs((y * np.exp(-2j * math.pi * freq * ts)).mean())
+    return 20 * math.log10((amp / level) / (ripple / i_m[inside].mean()))
+
+
+def rejection_db(h):
+    return -20 * np.log10(abs(h))
+
+
 def main():
     with ThreadPoolExecutor(max_workers=3) as pool:
+        # the longest chain first: the restarts, then the supply AC run from their end
+        restarts = pool.submit(restarts_and_supply)
+        opens = pool.submit(out_open)
         fits = {temp: pool.submit(fit_run, temp) for temp in FIT_TEMPS}
         settled = {temp: pool.submit(check_settled, temp) for temp in CHECK_TEMPS}
-        restarts = pool.submit(check_restarts)
-        opens = pool.submit(out_open)
         fits = {temp: job.result() for temp, job in fits.items()}
         settled = {temp: job.result() for temp, job in settled.items()}
-        t_tr, i_tr = restarts.result()
-        opens, vsg_pg, ends = opens.result()
+        t_tr, i_tr, (f_ac, h_ac, i_op) = restarts.result()
+        opens, vsg_pg = opens.result()
     params, fitted_starts = fit(fits)
     # one opening for every cause: the timer and its resets are the same
-    poles_ = out_filter(vsg_pg, ends)
-    params |= {"T_OPEN": float(np.mean(list(opens.values()))), "TAU1": poles_["tau1"], "TAU2": poles_["tau2"]}
+    params["T_OPEN"] = float(np.mean(list(opens.values())))
+
+    # the supply term: the fit of the whole circuit's response, its static slope made GAMMA's
+    supply_fit, error = vector_fit(f_ac, h_ac, SUPPLY_POLES)
+    fit_rms, fit_max = float(np.sqrt((error ** 2).mean())), float(error.max())
+    poles, zeros = roots_of(supply_fit)
+    h0 = float(response(supply_fit, np.zeros(1)).real[0])
+    kHz = lambda roots: ", ".join(f"{r.real / 2e3 / math.pi:.4g}{r.imag / 2e3 / math.pi:+.4g}j" if r.imag else
+                                  f"{r.real / 2e3 / math.pi:.4g}" for r in sorted(roots, key=abs))
+    described = (f"{SUPPLY_POLES} poles {kHz(poles)} kHz, zeros {kHz(zeros)} kHz (with d {supply_fit['d']:.4g}),"
+                 f" feedthrough {supply_fit['e'] / W_SCALE * 1e9:.4g} ns s, DC {h0:+.4f}")
+    if fit_rms > FIT_RMS or fit_max > FIT_MAX:
+        raise Failed(f"the supply fit misses the AC run by {fit_rms * 100:.2f} % rms, {fit_max * 100:.2f} % at most "
+                     f"(limits {FIT_RMS * 100:g} and {FIT_MAX * 100:g} %): {described}")
+    # the static slope is the whole circuit's too: the output block's cascodes add one of the
+    # other sign to the blocks' (doc/failures.md, F56); the level stays the blocks'
+    gamma_blocks = params["GAMMA"]
+    params["GAMMA"] = h0 / (VDD - h0 * (VDD - 1.2))
+    supply, h0, q = supply_term(supply_fit, params["GAMMA"], i_op)
+    params |= supply
+    s_ac = 2j * math.pi * f_ac
+    fitted = response(supply_fit, s_ac / W_SCALE)
+    target = fitted - h0 + q
+    modelled = term(params, s_ac, q, i_op)
+    if (abs(modelled - target) > 1e-6 * abs(target)).any():
+        raise Failed("the model's sections do not give the fitted supply term")
+    at_1meg = int(np.argmin(abs(f_ac - 1e6)))
+    rej_model = model_ripple(params)
+    if abs(rej_model - rejection_db(modelled[at_1meg])) > 1.0:
+        raise Failed(f"the model run rejects {rej_model:.2f} dB at 1 MHz, its sections "
+                     f"{rejection_db(modelled[at_1meg]):.2f} dB: the discrete sections miss their term")
 
     compared = []
     for temp in CHECK_TEMPS:
@@ -500,7 +671,7 @@ def main():
 
     i27 = float(law(300.15, params["I300"], params["ALPHA"], params["IFALL"], params["TFALL"]))
     print(f"fit: I300 {params['I300'] * 1e6:.4f} uA, alpha {params['ALPHA']:.4f}, fall {params['IFALL'] * 1e6:.4f} uA "
-          f"e-fold {params['TFALL']:.2f} K (probe unit x {OUT_RATIO:g}), gamma {params['GAMMA'] * 100:.3f} %/V, "
+          f"e-fold {params['TFALL']:.2f} K (probe unit x {OUT_RATIO:g}), gamma {gamma_blocks * 100:.3f} %/V, "
           f"IQ {params['IQ'] * 1e6:.2f} uA, IPD {params['IPD'] * 1e9:.2f} nA")
     for temp in FIT_TEMPS:
         print(f"fit point {temp:g} C, 1.2 V: probe {fits[temp]['supplies'][1.2] * 1e6:.4f} uA")
@@ -510,9 +681,18 @@ def main():
               f" -> dead {params['DEAD_' + k] * 1e6:.3f} us, wn {params['WN_' + k]:.4g} rad/s")
     print("fit bypass: opens " + ", ".join(f"{k} {v * 1e6:.3f} us" for k, v in opens.items())
           + f" after the start (dowref_out on the fit blocks), PG's VSG {vsg_pg:.4f} V")
-    print(f"fit filter: (AVDD - PF) / (AVDD - PO) = {poles_['gain']:.4f} / ((1 + s tau1) (1 + s tau2)) + {poles_['feed']:.4f},"
-          f" tau1 {poles_['tau1'] * 1e6:.4f} us, tau2 {poles_['tau2'] * 1e6:.4f} us, {poles_['error'] * 100:.2f} % rms"
-          f" to -20 dB; -3 dB at {poles_['tau_3db'] * 1e6:.3f} us")
+    print(f"fit supply: (dIout/Iout) / (dAVDD/AVDD) of the whole circuit at {i_op * 1e6:.4f} uA, {AC_SPAN[0]:g} to "
+          f"{AC_SPAN[1]:g} Hz: {described}; error {fit_rms * 100:.2f} % rms, {fit_max * 100:.2f} % at most")
+    print(f"model supply term: static slope gamma {params['GAMMA'] * 100:.3f} %/V, the whole circuit's "
+          f"(the blocks' {gamma_blocks * 100:+.3f} %/V); sections: poles " + ", ".join(
+              [f"{params[f'FP{k}'] / 1e3:.4g} kHz Q {params[f'QP{k}']:.3g}" for k in (1, 2)] + [f"{params['FP3'] / 1e3:.4g} kHz"])
+          + "; zeros " + ", ".join(
+              [f"{params[f'FZ{k}'] / 1e3:.4g} kHz Q {params[f'QZ{k}']:.3g}" for k in (1, 2)] + [f"{params['FZ3'] / 1e3:.4g} kHz"])
+          + f"; feedthrough {params['C_FT'] * 1e15:.4g} fF")
+    for k in range(0, len(f_ac), AC_PER_DECADE):
+        print(f"rejection at {f_ac[k]:.0f} Hz: AC {rejection_db(h_ac[k]):.2f} dB, fit {rejection_db(fitted[k]):.2f} dB, "
+              f"model's term {rejection_db(modelled[k]):.2f} dB")
+    print(f"rejection at 1 MHz of the model run: {rej_model:.2f} dB")
     worst = 0.0
     for label, model, transistors in compared:
         err = 100 * (model - transistors) / transistors
@@ -521,6 +701,7 @@ def main():
     for label, (m, tr) in starts.items():
         print(f"start {label}: model settles in {m['settle'] * 1e6:.3f} us (peak {m['peak']:.3f}), "
               f"transistors {tr['settle'] * 1e6:.3f} us (peak {tr['peak']:.3f})")
+    print("model parameters: " + ", ".join(f"{key} {value:.6g}" for key, value in params.items()))
     print(f"i27_ua = {i27 * 1e6:.5g}")
     print(f"alpha = {params['ALPHA']:.5g}")
     print(f"tsu_model_us = {starts['up'][0]['settle'] * 1e6:.4g}")
@@ -530,8 +711,13 @@ def main():
     print(f"tsu_fs_model_us = {starts['fs'][0]['settle'] * 1e6:.4g}")
     print(f"tsu_fs_transistor_us = {starts['fs'][1]['settle'] * 1e6:.4g}")
     print(f"t_open_us = {params['T_OPEN'] * 1e6:.4g}")
-    print(f"tau1_us = {params['TAU1'] * 1e6:.4g}")
-    print(f"tau2_us = {params['TAU2'] * 1e6:.4g}")
+    print(f"gamma_pct_v = {params['GAMMA'] * 100:.4g}")
+    print(f"gamma_blocks_pct_v = {gamma_blocks * 100:.4g}")
+    print(f"supply_fit_rms_pct = {fit_rms * 100:.3g}")
+    print(f"supply_fit_max_pct = {fit_max * 100:.3g}")
+    print(f"rej_1meg_ac_db = {rejection_db(h_ac[at_1meg]):.4g}")
+    print(f"rej_1meg_fit_db = {rejection_db(fitted[at_1meg]):.4g}")
+    print(f"rej_1meg_model_db = {rej_model:.4g}")
     print(f"iout_err_pct = {worst:.4g}")
 
 

@@ -1,13 +1,17 @@
 `timescale 1ns / 1ps
 
-// the model bench's fit at tt, the defaults of the model and of its benches
+// the model bench's fit at tt, the defaults of the model and of its benches: its "model
+// parameters" line from `signoff sim signoff/dowref.toml model --corner tt` on the files of this change
 package dowref_rnm_tt;
-    localparam real I300 = 10.607e-6, ALPHA = 0.2865, IFALL = 0.1549e-6, TFALL = 41.22;
-    localparam real GAMMA = -0.03256, R_TEST = 1.0, IQ = 54.2e-6, IPD = 4.76e-9;
-    localparam real DEAD_UP = 0.0, WN_UP = 1.126e6, PEAK_UP = 1.056;
-    localparam real DEAD_PD = 0.0, WN_PD = 2.088e6, PEAK_PD = 1.327;
-    localparam real DEAD_FS = 0.0, WN_FS = 6.711e6, PEAK_FS = 1.445;
-    localparam real T_OPEN = 21.44e-6, TAU1 = 2.512e-6, TAU2 = 0.1259e-6;
+    localparam real I300 = 10.6149e-6, ALPHA = 0.2895, IFALL = 0.1684e-6, TFALL = 42.79;
+    localparam real GAMMA = 0.01996, R_TEST = 1.0, IQ = 54.25e-6, IPD = 4.72e-9;
+    localparam real DEAD_UP = 0.0, WN_UP = 5.487e6, PEAK_UP = 1.318;
+    localparam real DEAD_PD = 0.0, WN_PD = 5.751e6, PEAK_PD = 1.438;
+    localparam real DEAD_FS = 0.0, WN_FS = 5.743e6, PEAK_FS = 1.44;
+    localparam real T_OPEN = 21.83e-6;
+    localparam real FP1 = 78.02e3, QP1 = 0.4729, FZ1 = 23.17e3, QZ1 = -0.1214;
+    localparam real FP2 = 194.4e3, QP2 = 0.5021, FZ2 = 938.0e3, QZ2 = 1.0541;
+    localparam real FP3 = 571.5e3, FZ3 = 235.6e3, C_FT = 26.11e-15;
 endpackage
 
 module dowref_rnm #(
@@ -24,10 +28,23 @@ module dowref_rnm #(
     parameter real DEAD_UP = dowref_rnm_tt::DEAD_UP, WN_UP = dowref_rnm_tt::WN_UP, PEAK_UP = dowref_rnm_tt::PEAK_UP,
     parameter real DEAD_PD = dowref_rnm_tt::DEAD_PD, WN_PD = dowref_rnm_tt::WN_PD, PEAK_PD = dowref_rnm_tt::PEAK_PD,
     parameter real DEAD_FS = dowref_rnm_tt::DEAD_FS, WN_FS = dowref_rnm_tt::WN_FS, PEAK_FS = dowref_rnm_tt::PEAK_FS,
-    // the copies' gate filter: bypassed for T_OPEN after each start, then two real poles
     parameter real T_OPEN  = dowref_rnm_tt::T_OPEN,  // s, start to the bypass opening
-    parameter real TAU1    = dowref_rnm_tt::TAU1,    // s, the filter's time constants
-    parameter real TAU2    = dowref_rnm_tt::TAU2,
+    // the supply term once the bypass is open, the model bench's fit of the whole circuit's
+    // response to AVDD with GAMMA's static slope: AVDD through two second-order sections and
+    // one first-order section of DC gain 1; a pair is the roots of 1 + s / (Q 2 pi F) +
+    // (s / (2 pi F))^2 (two real ones for Q up to 0.5, right half-plane ones for Q below
+    // zero), a single one the root of 1 + s / (2 pi F)
+    parameter real FP1     = dowref_rnm_tt::FP1,     // Hz, the lower pole pair
+    parameter real QP1     = dowref_rnm_tt::QP1,
+    parameter real FZ1     = dowref_rnm_tt::FZ1,     // Hz, the lower zero pair
+    parameter real QZ1     = dowref_rnm_tt::QZ1,
+    parameter real FP2     = dowref_rnm_tt::FP2,     // Hz, the upper pole pair
+    parameter real QP2     = dowref_rnm_tt::QP2,
+    parameter real FZ2     = dowref_rnm_tt::FZ2,     // Hz, the upper zero pair
+    parameter real QZ2     = dowref_rnm_tt::QZ2,
+    parameter real FP3     = dowref_rnm_tt::FP3,     // Hz, the single pole
+    parameter real FZ3     = dowref_rnm_tt::FZ3,     // Hz, the single zero (below zero: right half-plane)
+    parameter real C_FT    = dowref_rnm_tt::C_FT,    // F, AVDD into IOUT beside the sections
     parameter real STEP    = 20.0                    // ns between updates
 ) (
     input  real  avdd,       // V
@@ -50,13 +67,35 @@ module dowref_rnm #(
     logic   running;
     logic   warned_t, warned_v;
     logic   open;            // the bypass across the filter is open
-    real    v1, v2;          // V, AVDD through the first and both sections
+    real    vin, vsup;       // V, a section's input; AVDD through the sections
+    real    v_last;          // V, AVDD at the last step
+    real    ft;              // A, the feedthrough
 
-    // one step of each first-order section
-    localparam real K1 = 1.0 - $exp(-STEP * 1e-9 / TAU1), K2 = 1.0 - $exp(-STEP * 1e-9 / TAU2);
+    // each section k as y = b0 x + b1 x1 + b2 x2 - a1 y1 - a2 y2 (x1, y1 a step ago)
+    real    b0[1:3], b1[1:3], b2[1:3], a1[1:3], a2[1:3];
+    real    x1[1:3], x2[1:3], y1[1:3], y2[1:3];
+
+    // (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) by the bilinear transform at STEP; with
+    // n2 = d2 = 0 a first-order section of one delay
+    task automatic section(input integer k, input real n1, input real n2, input real d1, input real d2);
+        real c, a0;
+        c = 2.0 / (STEP * 1e-9);
+        if (n2 == 0.0 && d2 == 0.0) begin
+            a0 = 1.0 + d1 * c;
+            b0[k] = (1.0 + n1 * c) / a0;  b1[k] = (1.0 - n1 * c) / a0;  b2[k] = 0.0;
+            a1[k] = (1.0 - d1 * c) / a0;  a2[k] = 0.0;
+        end else begin
+            a0 = 1.0 + d1 * c + d2 * c * c;
+            b0[k] = (1.0 + n1 * c + n2 * c * c) / a0;
+            b1[k] = (2.0 - 2.0 * n2 * c * c) / a0;
+            b2[k] = (1.0 - n1 * c + n2 * c * c) / a0;
+            a1[k] = (2.0 - 2.0 * d2 * c * c) / a0;
+            a2[k] = (1.0 - d1 * c + d2 * c * c) / a0;
+        end
+    endtask
 
     // the power law of uCox VT^2, less a fall that grows exponentially hot
-    // (doc/failures.md, F18), times a linear supply term; v is AVDD through the filter
+    // (doc/failures.md, F18), times a linear supply term; v is AVDD through the sections
     function automatic real law(input real v, input real tc);
         real t;
         t = tc + 273.15;
@@ -85,8 +124,12 @@ module dowref_rnm #(
     initial begin
         running = 1'b0; warned_t = 1'b0; warned_v = 1'b0;
         t_start = 0.0; cause = UP;
-        open = 1'b0; v1 = 0.0; v2 = 0.0;
+        open = 1'b0; vsup = 0.0; vin = 0.0; v_last = 0.0; ft = 0.0;
         iout = 0.0; iatest = 0.0; iavdd = 0.0;
+        section(1, 1.0 / (QZ1 * 2.0 * PI * FZ1), 1.0 / (2.0 * PI * FZ1) ** 2, 1.0 / (QP1 * 2.0 * PI * FP1), 1.0 / (2.0 * PI * FP1) ** 2);
+        section(2, 1.0 / (QZ2 * 2.0 * PI * FZ2), 1.0 / (2.0 * PI * FZ2) ** 2, 1.0 / (QP2 * 2.0 * PI * FP2), 1.0 / (2.0 * PI * FP2) ** 2);
+        section(3, 1.0 / (2.0 * PI * FZ3), 0.0, 1.0 / (2.0 * PI * FP3), 0.0);
+        for (int k = 1; k <= 3; k++) begin x1[k] = 0.0; x2[k] = 0.0; y1[k] = 0.0; y2[k] = 0.0; end
     end
 
     // the latest of the three releases starts the output again
@@ -117,18 +160,30 @@ module dowref_rnm #(
         end
         if (temp_c >= TMIN && temp_c <= TMAX) warned_t = 1'b0;
 
-        // the timer is reset in PD and FS and runs from each start
+        // the timer is reset in PD and FS and runs from each start; until it opens the
+        // bypass ties the copies' gate to the loop's and the supply term is static: every
+        // section holds AVDD, and starts from it at the opening
         open = running && pd === 1'b0 && fs === 1'b0 && $realtime * 1e-9 - t_start >= T_OPEN;
         if (open) begin
-            v1 = v1 + K1 * (avdd - v1);
-            v2 = v2 + K2 * (v1 - v2);
+            // AVDD through the three sections in turn (written out: twice as fast in Icarus as a loop)
+            vin = avdd;
+            vsup = b0[1] * vin + b1[1] * x1[1] + b2[1] * x2[1] - a1[1] * y1[1] - a2[1] * y2[1];
+            x2[1] = x1[1];  x1[1] = vin;  y2[1] = y1[1];  y1[1] = vsup;
+            vin = vsup;
+            vsup = b0[2] * vin + b1[2] * x1[2] + b2[2] * x2[2] - a1[2] * y1[2] - a2[2] * y2[2];
+            x2[2] = x1[2];  x1[2] = vin;  y2[2] = y1[2];  y1[2] = vsup;
+            vin = vsup;
+            vsup = b0[3] * vin + b1[3] * x1[3] + b2[3] * x2[3] - a1[3] * y1[3] - a2[3] * y2[3];
+            x2[3] = x1[3];  x1[3] = vin;  y2[3] = y1[3];  y1[3] = vsup;
         end else begin
-            v1 = avdd;
-            v2 = avdd;
+            vsup = avdd;
+            for (int k = 1; k <= 3; k++) begin x1[k] = avdd; x2[k] = avdd; y1[k] = avdd; y2[k] = avdd; end
         end
+        ft = open ? C_FT * (avdd - v_last) / (STEP * 1e-9) : 0.0;
+        v_last = avdd;
 
         if (running && pd !== 1'b1 && fs !== 1'b1 && pd !== 1'bx && fs !== 1'bx)
-            iout = law(v2, temp_c) * settle($realtime * 1e-9 - t_start);
+            iout = law(vsup, temp_c) * settle($realtime * 1e-9 - t_start) + ft;
         else
             iout = 0.0;
         iatest = (tsel === 1'b1) ? R_TEST * iout : 0.0;

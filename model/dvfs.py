@@ -23,7 +23,8 @@ SLEW = 10e-3 / 1e-6                      # V/s, the regulator's
 DROOP = 0.05                             # V, when the clock speeds up after a rise
 DROOP_AT, DROOP_FALL, DROOP_TAU = 10e-6, 0.5e-6, 3e-6
 SAMPLE = 0.5e-6
-TRANSISTOR_SPAN = 100e-6
+# the transistors over the power-up, the first step to 1.32 V and its droop
+TRANSISTOR_SPAN = 300e-6
 
 
 def commit():
@@ -122,6 +123,19 @@ def run_transistors(t, v):
     return data[:, 0], data[:, 1], used
 
 
+def first_droop():
+    """Start of the first droop (the first rise's end plus DROOP_AT) and that rise's level."""
+    k = next(k for k in range(1, len(LEVELS)) if LEVELS[k] > LEVELS[k - 1])
+    return k * DWELL + (LEVELS[k] - LEVELS[k - 1]) / SLEW + DROOP_AT, LEVELS[k]
+
+
+def ripple(t, i, start, span=20e-6):
+    """IOUT's largest excursions (A) from its value at the droop's start, within span."""
+    before = float(np.interp(start, t, i))
+    inside = (t >= start) & (t <= start + span)
+    return before, float(i[inside].min() - before), float(i[inside].max() - before)
+
+
 def main():
     t, v = avdd_sequence()
     tm, im, model_s = run_model(t, v)
@@ -132,6 +146,10 @@ def main():
     compare = (tt >= 30e-6) & (tt <= TRANSISTOR_SPAN)
     gap = 100 * np.max(abs(np.interp(tt[compare], tm, im) - it[compare]) / it[compare])
     settled = tm > 30e-6
+    droop, level = first_droop()
+    if droop + 20e-6 > TRANSISTOR_SPAN:
+        sys.exit("make model: the first droop is not inside the transistors' span")
+    ripples = {"model": ripple(tm, im, droop), "transistors": ripple(tt, it, droop)}
     lines = [
         "DVFS supply sequences on the real-number model",
         "================================================",
@@ -151,19 +169,27 @@ def main():
         f"IOUT on the model after 30 us: {im[settled].min() * 1e6:.3f} to {im[settled].max() * 1e6:.3f} uA.",
         f"Model against transistors from 30 to {TRANSISTOR_SPAN * 1e6:.0f} us: largest gap {gap:.2f} % of the transistors' IOUT.",
         "",
+        f"The first droop starts at {droop * 1e6:.1f} us (after the step to {level:.2f} V). IOUT within 20 us of it, "
+        "against its value at the droop's start:",
+        "",
+        "| run | IOUT at the start | lowest | highest |",
+        "|---|---|---|---|",
+        *(f"| {name} | {start * 1e6:.4f} uA | {low * 1e9:+.1f} nA ({100 * low / start:+.2f} %) | "
+          f"{high * 1e9:+.1f} nA ({100 * high / start:+.2f} %) |" for name, (start, low, high) in ripples.items()),
+        "",
         "Figure: doc/figures/5_dvfs.png.",
         ""]
     (ROOT / "doc/dvfs.md").write_text("\n".join(lines))
     print("\n".join(lines))
-    plot(t, v, tm, im, tt, it)
+    plot(t, v, tm, im, tt, it, droop, level)
 
 
-def plot(t, v, tm, im, tt, it):
+def plot(t, v, tm, im, tt, it, droop, level):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7.5, 6.4), dpi=100)
+    figure, (top, middle, bottom, zoom) = plt.subplots(4, 1, figsize=(7.5, 8.4), dpi=100)
     top.plot(t * 1e3, v, lw=0.8, color="tab:blue")
     top.set_ylabel("AVDD (V)")
     top.set_ylim(1.10, 1.36)
@@ -176,10 +202,22 @@ def plot(t, v, tm, im, tt, it):
     bottom.plot(tm[first] * 1e6, im[first] * 1e6, lw=0.8, color="tab:red", label="model")
     bottom.plot(tt * 1e6, it * 1e6, lw=0.8, color="black", label="transistors (schematic core)")
     bottom.set_ylabel("IOUT (uA)")
-    bottom.set_xlabel("time (us), the first 100 us")
+    bottom.set_xlabel(f"time (us), the first {TRANSISTOR_SPAN * 1e6:.0f} us")
     bottom.set_ylim(0, 12)
     bottom.legend(loc="lower right", fontsize=8)
-    for axis in (top, middle, bottom):
+    a, b = droop - 25e-6, droop + 25e-6
+    near = (tm >= a) & (tm <= b)
+    zoom.plot(tm[near] * 1e6, im[near] * 1e6, lw=0.9, color="tab:red", label="model")
+    near = (tt >= a) & (tt <= b)
+    zoom.plot(tt[near] * 1e6, it[near] * 1e6, lw=0.9, color="black", label="transistors (schematic core)")
+    zoom.set_ylabel("IOUT (uA)")
+    zoom.set_xlabel(f"time (us), the step to {level:.2f} V and its droop")
+    zoom.legend(loc="lower right", fontsize=8)
+    supply = zoom.twinx()
+    near = (t >= a) & (t <= b)
+    supply.plot(t[near] * 1e6, v[near], lw=0.8, color="tab:blue", alpha=0.5)
+    supply.set_ylabel("AVDD (V)", color="tab:blue")
+    for axis in (top, middle, bottom, zoom):
         axis.grid(alpha=0.3)
     figure.suptitle(f"Figure 5. IOUT through DVFS steps and droops (model, tt, 27 C; make model, commit {commit()})",
                     fontsize=9)

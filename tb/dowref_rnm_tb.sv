@@ -11,7 +11,10 @@ module dowref_rnm_tb;
     parameter real DEAD_UP = dowref_rnm_tt::DEAD_UP, WN_UP = dowref_rnm_tt::WN_UP, PEAK_UP = dowref_rnm_tt::PEAK_UP;
     parameter real DEAD_PD = dowref_rnm_tt::DEAD_PD, WN_PD = dowref_rnm_tt::WN_PD, PEAK_PD = dowref_rnm_tt::PEAK_PD;
     parameter real DEAD_FS = dowref_rnm_tt::DEAD_FS, WN_FS = dowref_rnm_tt::WN_FS, PEAK_FS = dowref_rnm_tt::PEAK_FS;
-    parameter real T_OPEN = dowref_rnm_tt::T_OPEN, TAU1 = dowref_rnm_tt::TAU1, TAU2 = dowref_rnm_tt::TAU2;
+    parameter real T_OPEN = dowref_rnm_tt::T_OPEN;
+    parameter real FP1 = dowref_rnm_tt::FP1, QP1 = dowref_rnm_tt::QP1, FZ1 = dowref_rnm_tt::FZ1, QZ1 = dowref_rnm_tt::QZ1;
+    parameter real FP2 = dowref_rnm_tt::FP2, QP2 = dowref_rnm_tt::QP2, FZ2 = dowref_rnm_tt::FZ2, QZ2 = dowref_rnm_tt::QZ2;
+    parameter real FP3 = dowref_rnm_tt::FP3, FZ3 = dowref_rnm_tt::FZ3, C_FT = dowref_rnm_tt::C_FT;
 
     real    avdd = 0.0, temp_c = 27.0, iout, iatest, iavdd;
     logic   pd = 1'b0, tsel = 1'b0, fs = 1'b0;
@@ -21,7 +24,8 @@ module dowref_rnm_tb;
         .DEAD_UP(DEAD_UP), .WN_UP(WN_UP), .PEAK_UP(PEAK_UP),
         .DEAD_PD(DEAD_PD), .WN_PD(WN_PD), .PEAK_PD(PEAK_PD),
         .DEAD_FS(DEAD_FS), .WN_FS(WN_FS), .PEAK_FS(PEAK_FS),
-        .T_OPEN(T_OPEN), .TAU1(TAU1), .TAU2(TAU2)
+        .T_OPEN(T_OPEN), .FP1(FP1), .QP1(QP1), .FZ1(FZ1), .QZ1(QZ1), .FP2(FP2), .QP2(QP2), .FZ2(FZ2), .QZ2(QZ2),
+        .FP3(FP3), .FZ3(FZ3), .C_FT(C_FT)
     ) dut (
         .avdd(avdd), .temp_c(temp_c), .pd(pd), .tsel(tsel), .fs(fs),
         .iout(iout), .iatest(iatest), .iavdd(iavdd)

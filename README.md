@@ -112,7 +112,7 @@ make lvs      # signoff's LVS of each drawn cell and the macro;  make pex: their
 make wires    # analog/dowref_wires.spice from the macro's extraction
 make corners  # the crossed corners, recorded in doc/corners.md (not gated)
 make mc       # mismatch at every locked corner and by block, recorded in doc/mc.md
-make model    # DVFS sequences on the model against 100 us of transistors, doc/dvfs.md
+make model    # DVFS sequences on the model against 300 us of transistors (a step and its droop), doc/dvfs.md
 make tmode    # the controller's bench and reset test in Icarus, and its d_cosim deck
 make plots    # Figures 1 to 3 and 6 of the datasheet from signoff sim runs
 make datasheet RUN="..."   # the datasheet's characteristics from build/signoff

@@ -547,3 +547,18 @@ perimeter as its source junction, 126.68 um2 and 878.9 um; the cell's own extrac
 it on the PMOS dummy (a junction to AVDD), the macro's on the NMOS dummy (to VSS). The
 same deck with that one line's as and ps set to its ad and pd read 32.87 dB. Not a
 design fault: a 'tool:' row in signoff/pending, and Figure 6 drawn both ways.
+
+## F56 The model's supply term missed the rejection's notch at 1 MHz
+With the supply term fitted to the whole circuit's AC response (AVDD to IOUT at the
+settled operating point, five poles within 1.1 % rms) and its static slope held to the
+blocks' GAMMA, the model rejected a 1 MHz ripple by 27.1 dB at tt and 18.6 dB at ss_hot,
+where the transistors reject 32.9 and 31.7 dB (signoff sim of the model bench at the four
+corners). Cause: the whole circuit's static slope has the other sign than the blocks'
+(+2.0 against -3.4 %/V at tt, +8.9 against -2.7 at ss_hot): the output block's cascoded
+copies add their own (dowref_out alone with PG's VSG held, hand AC runs: +0.06 to +0.14
+relative at DC), and the sections carried the difference to every frequency. Fix: the
+static slope too is taken from the same AC run of the whole circuit; the level and its
+temperature law stay the blocks', so a slip in the copies still moves the model's error
+(fault C2). Then model_match read 0.45 % at tt and 1.40 % at ss_hot (2.11 % before, against
+the 1.5 % target), the model's 1 MHz rejection 32.5 and 31.3 dB (signoff sim of the model
+bench at tt and ss_hot on the files of this change).
