@@ -25,7 +25,7 @@ Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est
 .control
 save i(Vio) v(x1.nt) v(x1.d1) v(x1.vb2) v(x1.vb1)
-tran 20n 80u uic
+tran 100n 80u uic
 meas tran ia avg i(Vio) from=60u to=70u
 meas tran ib avg i(Vio) from=70u to=80u
 let drift = abs(ia - ib) / abs(ib)

@@ -17,7 +17,7 @@ Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est
 .control
 save i(Vio) v(avdd) v(x1.nt) v(x1.d1) v(x1.vb2) v(x1.vb1) v(x1.pg) v(x1.nr) v(x1.xamp.cs) v(x1.xout.byd)
-tran 20n 115u uic
+tran 100n 115u uic
 * the bypass opens when byd falls: the last instant with byd high (the run's end if it
 * never fell); the windows start 40 us after it or later (it opens by about 50 us after
 * the 10 us ramp): 38 us are five of the filter's time constants at ss_hot (7.6 us)

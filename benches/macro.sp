@@ -17,7 +17,7 @@ Vat  atest  0 0.55
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref
 .control
 save i(Vio) v(x1.xout_byd)
-tran 20n 115u uic
+tran 100n 115u uic
 * windows as in benches/iout.sp: 40 us or more after the bypass opens
 let topen_us = vecmax(time * (v(x1.xout_byd) gt 0.5)) * 1e6
 echo "bypass_open_us = $&topen_us"

@@ -114,6 +114,8 @@ def deck(title, temp, body, saves, tstop, folder):
         f".temp {temp:g}",
         f'.include "{NETLIST}"',
         body,
+        # 1 Tohm on every node: check_0C stopped with "timestep too small" at ff_hot (F57)
+        ".option rshunt=1e12",
         ".control",
         "save " + " ".join(saves),
         f"tran 50n {tstop:.9g} uic",

@@ -22,7 +22,7 @@ Vat  atest  0 {vatest}
 X1 avdd dvdd 0 iout atest pd_d tsel_d fs_d dowref_est
 .control
 save i(Vio) i(Vat) v(x1.xout.kt) v(atest) v(x1.xout.byd)
-tran 20n 155u uic
+tran 100n 155u uic
 * the bypass opens when byd falls: the last instant with byd high (the run's end if it
 * never fell); the windows start 40 us after it or later (it opens by about 50 us after
 * the 10 us ramp): 38 us are five of the filter's time constants at ss_hot (7.6 us)

@@ -562,3 +562,13 @@ temperature law stay the blocks', so a slip in the copies still moves the model'
 (fault C2). Then model_match read 0.45 % at tt and 1.40 % at ss_hot (2.11 % before, against
 the 1.5 % target), the model's 1 MHz rejection 32.5 and 31.3 dB (signoff sim of the model
 bench at tt and ss_hot on the files of this change).
+
+## F57 The model bench stopped at ff_hot after the wiring was taken from the macro
+The clean-clone CI run of 26aa096 (the wiring between the cells written from the macro's
+extraction) failed model_match at ff_hot with no figure: the whole circuit's run at 0 C
+(check_0C) stopped at 7.5 us with "timestep too small" at an npn13G2 of the core, and fault
+C2 could then catch nothing. The same deck ran through with 1 Tohm on every node, with
+reltol 1e-3, with trtol 1 or with a 20 ns largest step (hand runs at ff_hot). Fix: 1 Tohm on
+every node in the model bench's decks, as the loop deck's operating point has (F12); 1 pA
+a volt against IOUT's 10 uA. model_match then read 0.46, 0.47, 1.40 and 1.07 % at tt,
+ss_cold, ss_hot and ff_hot (signoff sim of the model bench on the files of this change).
