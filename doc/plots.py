@@ -60,7 +60,7 @@ def iout_against_temperature(tag):
     axis.set_ylabel("IOUT (uA), IOUT at 0.55 V")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower center")
-    axis.set_title(f"Figure 1. IOUT against temperature, the macro extracted (macro bench, {tag})", fontsize=9)
+    axis.set_title(f"Figure 1. IOUT against temperature, macro extracted (macro bench, {tag})", fontsize=8)
     figure.tight_layout()
     figure.savefig(FIGURES / "1_iout_temperature.png")
 
@@ -108,19 +108,28 @@ def loop_gain(tag):
     figure.savefig(FIGURES / "3_loop_gain.png")
 
 
-# signoff's extraction gives the one shorted dummy on PF the net's Metal1 area as a junction
-# (signoff/pending, signoff_pex_shorted_device); the same deck again with its drawn area
-SHORTED = re.compile(r"^(X\S+ (xout_pf) \S+ (xout_pf) .*?ad=(\S+) pd=(\S+)) as=\S+ ps=\S+", re.M)
+# signoff's extraction gives one of PF's two shorted dummies the net's Metal1 area as its
+# source junction (signoff/pending, signoff_pex_shorted_device); the same deck again with
+# that source at its drain's size
+SHORTED = re.compile(r"^(X\S+ xout_pf \S+ xout_pf .*?ad=(\S+) pd=(\S+)) as=(\S+) ps=\S+", re.M)
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    return float(text[:-1]) * UNITS[text[-1]] if text[-1] in UNITS else float(text)
 
 
 def drawn_junction(run):
     """The run's deck once more in a folder beside it, the shorted device's source at its drain's size."""
     again = run.parent / (run.name + "_drawn")
     again.mkdir(exist_ok=True)
-    cells, found = SHORTED.subn(lambda m: f"{m[1]} as={m[4]} ps={m[5]}", (run / "cells.spice").read_text())
-    if found != 1:
-        sys.exit(f"make plots: {found} shorted devices on PF in {run}/cells.spice, one expected")
-    (again / "cells.spice").write_text(cells)
+    text = (run / "cells.spice").read_text()
+    false = [m for m in SHORTED.finditer(text) if value(m[4]) > 100 * value(m[2])]
+    if len(false) != 1:
+        sys.exit(f"make plots: {len(false)} shorted devices on PF with a false junction in {run}/cells.spice, one expected")
+    m = false[0]
+    text = text[:m.start()] + f"{m[1]} as={m[2]} ps={m[3]}" + text[m.end():]
+    (again / "cells.spice").write_text(text)
     (again / "run.sp").write_text((run / "run.sp").read_text())
     spiceinit = run.parent.parent.parent / "spice"
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=again, capture_output=True, text=True,
@@ -149,7 +158,7 @@ def rejection(tag):
     axis.set_ylabel("relative rejection (dVDD/VDD)/(dIOUT/IOUT) (dB)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, ncol=2, loc="upper center")
-    axis.set_title(f"Figure 6. Supply rejection, AC, the macro extracted (macro_psrr bench, {tag})", fontsize=9)
+    axis.set_title(f"Figure 6. Supply rejection, AC, macro extracted (macro_psrr bench, {tag})", fontsize=8)
     figure.tight_layout()
     figure.savefig(FIGURES / "6_rejection.png")
 
