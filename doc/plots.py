@@ -75,14 +75,14 @@ def start_and_restart(tag):
                           if re.match(r"^\d", line)], dtype=float)
         axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e6, color="black", lw=0.9, label="transistors, six cells extracted")
         axis.plot(model[:, 0], model[:, 1] * 1e6, color="tab:red", lw=0.9, label="model")
-        for start, stop, name in ((50, 60, "pd"), (90, 100, "fs")):
+        for start, stop, name in ((50, 60, "pd"), (100, 110, "fs")):
             axis.axvspan(start, stop, color="0.9", zorder=0)
             axis.text(start + 1, 1, name, fontsize=8)
         axis.set_ylabel(f"IOUT (uA), {corner}")
         axis.set_ylim(0, 16)
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=8, loc="upper right")
-    axes[1].set_xlabel("time (us): AVDD ramp 1 us, power-down 50 to 60 us, forced start 90 to 100 us")
+    axes[1].set_xlabel("time (us): AVDD ramp 1 us, power-down 50 to 60 us, forced start 100 to 110 us")
     axes[0].set_title(f"Figure 2. Start-up and the two restarts (model bench, {tag})", fontsize=9)
     figure.tight_layout()
     figure.savefig(FIGURES / "2_start_restart.png")
