@@ -228,24 +228,29 @@ Icarus and in Verilator, each printing its nine checks and `failures = 0`).
 
 ## Figures
 
-1. IOUT against temperature at the four corners, 1.14 and 1.32 V, core extracted:
+1. IOUT against temperature at the four corners, 1.14 and 1.32 V, the macro extracted
+   flat (signoff/dowref_macro.toml's macro bench from -40 to 125 C):
    [doc/figures/1_iout_temperature.png](figures/1_iout_temperature.png) (`make plots`,
    doc/plots.py).
-2. Start-up and the restarts from power-down and the forced start, transistors and
-   model, tt and ss_hot: [doc/figures/2_start_restart.png](figures/2_start_restart.png)
-   (`make plots`).
-3. Loop gain and phase, broken at PG, four corners:
+2. Start-up and the restarts from power-down and the forced start, transistors (six cells
+   extracted) and model, tt and ss_hot:
+   [doc/figures/2_start_restart.png](figures/2_start_restart.png) (`make plots`).
+3. Loop gain and phase, broken at PG, four corners, six cells extracted:
    [doc/figures/3_loop_gain.png](figures/3_loop_gain.png) (`make plots`).
-4. The drawn core: [doc/dowref_core_layout.png](dowref_core_layout.png) (`make layout`,
-   layout/dowref_core.py); `make layout` draws the other five cells' pictures into
-   build/png/, not committed.
-5. IOUT through DVFS supply steps and droops, on the model:
-   [doc/figures/5_dvfs.png](figures/5_dvfs.png) (`make model`, model/dvfs.py).
+4. The drawn macro, [doc/dowref_layout.png](dowref_layout.png) (layout/dowref.py), and
+   its core, [doc/dowref_core_layout.png](dowref_core_layout.png)
+   (layout/dowref_core.py), both by `make layout`, which draws the other five cells'
+   pictures into build/png/, not committed.
+5. IOUT through DVFS supply steps and droops, on the model, with the transistors over the
+   first 300 us: [doc/figures/5_dvfs.png](figures/5_dvfs.png) (`make model`,
+   model/dvfs.py).
 6. Supply rejection (dVDD/VDD)/(dIOUT/IOUT) from 1 kHz to 10 MHz, AC from AVDD at the
-   operating point, four corners, core extracted:
+   operating point, four corners, the macro extracted flat (macro_psrr bench): solid with
+   the one shorted dummy on PF at its drawn junction, dotted as signoff's extraction gives
+   it, with that dummy's false junction to VSS (signoff/pending,
+   signoff_pex_shorted_device; doc/failures.md, F55):
    [doc/figures/6_rejection.png](figures/6_rejection.png) (`make plots`); the attempts on
    it are in doc/attempts/psrr_1meg.md.
 
-Each figure's title names the commit it was made at. Figures 1 to 3 and 6 are from `make
-plots` at 70f0747, with the core alone extracted; they were not remade with the six cells
-extracted, whose figures are in the characteristics above.
+Each figure's title names the commit it was made at: Figures 1, 3 and 6 at 92af1a1,
+Figure 2 at 678c682 (the same circuit and model), Figure 5 at the commit its title names.
