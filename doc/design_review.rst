@@ -169,8 +169,10 @@ design target, not a row, with its figures).
    * - X3
      - model_match had 0.4 points left at ss_hot
      - model_match at every corner
-     - partly: no new time constant went into dowref_out, so the model is unchanged;
-       model_match 2.68 % at ss_hot (new CI run). The attempts, whose filters the model does not
+     - closed: the model carries the output block's opening time and the whole circuit's
+       supply response fitted from an AC run at the corner (F56); model_match 0.46, 0.47,
+       1.40 and 1.07 % at tt, ss_cold, ss_hot and ff_hot against the 1.5 % target
+       (clean-clone CI of commit 1be44c8). The attempts, whose filters the model did not
        carry, read 3.99 to 7.52 % at ss_hot (doc/attempts/psrr_1meg.md)
    * - X4
      - A rejection filter's settling breaks the starts

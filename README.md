@@ -127,40 +127,47 @@ corner: `signoff sim signoff/dowref.toml BENCH --corner tt`.
 
 ## Results
 
-Run: clean-clone CI of commit f44c0b8, 2026-12-26 (`.ci/run` with an empty HOME: `make
-test`, then `signoff run` on the seven configurations at tt, ss_cold, ss_hot and ff_hot;
-24 min 51 s on 8 cores, none of them busy with other runs). Every configuration ends
-**SIGNOFF PASS**: dowref.toml with 15 of 15 rows met, the stretch row printed and not
-met, and the faults C1, C2 and D1 caught; each cell's own configuration with DRC 0, LVS
-match, its row met, and dowref_core.toml's fault L1 caught. In every analog row of
-dowref.toml the six cells are Magic's extraction of their drawings inside the schematic
-top, with the estimated wiring of analog/dowref_wires.spice on the nets between them
-(signoff's table labels such a row "met on the schematic", since the mode pins' kit
-buffers in the decks are schematic). The datasheet's characteristics table is written
-from this run. Rerun on a clean clone of 405d722, whose changes since are documents and the layout
-scripts' shared primitives (every GDS the same): 25 min 30 s, the same verdicts and the
-same table of rows. The last column holds the same row in the clean-clone CI run of 70efe2f,
-with the core alone extracted and the other five cells schematic: every margin moved by
-less than a tenth (the largest, mismatch_sigma's, by 2.8 %).
+Run: clean-clone CI of commit 1be44c8, 2026-12-26 (`.ci/run` with an empty HOME: `make
+test`, then `signoff run` on the eight configurations at tt, ss_cold, ss_hot and ff_hot,
+signoff/dowref.toml beside the other seven; 17 min 18 s on 8 cores, none of them busy
+with other runs). Every configuration ends **SIGNOFF PASS**: dowref.toml with 15 of 15
+rows met, the stretch row printed and not met, and the faults C1, C2 and D1 caught;
+dowref_macro.toml with DRC 0, LVS match, its LEF true of the GDS, the committed wiring
+estimate equal to the one rebuilt, macro_iout met and the faults V1 and W1 caught; each
+cell's own configuration with DRC 0, LVS match, its row met, and dowref_core.toml's fault
+L1 caught. In every analog row of dowref.toml the six cells are Magic's extraction of
+their drawings inside the schematic top, with the wiring between them that
+analog/wires.py takes from the macro's extraction (signoff's table labels such a row "met
+on the schematic", since the mode pins' kit buffers in the decks are schematic). The
+datasheet's characteristics table is written from this run. The last column holds the
+same row in the clean-clone CI run of f44c0b8 (the six cells extracted, the wiring between
+them the floorplan's estimate): every margin moved by less than a tenth, and model_match
+fell from 2.11 to 1.40 % with the model's new supply term (F56).
 
-| row | limit | figure | where | status | core alone extracted |
+| row | limit | figure | where | status | CI of f44c0b8 |
 |---|---|---|---|---|---|
-| iout_range | 6.5 to 14 uA | 9.14 to 11.00 uA | least at ss_hot, -40 C, 1.32 V | met | 9.14 to 11.01 |
-| line_reg | ≤ 2 % | 1.28 % worst (tt 0.42, ss_cold 0.08, ff_hot 1.26) | ss_hot | met | 1.26 |
-| mismatch_sigma | ≤ 5 % | 3.29 % | tt, 30 samples | met | 3.24 |
-| startup | ≤ 20 us | 12.66 us worst (1 us ramps: tt 6.44, ss_cold 12.32, ff_hot 7.07; 100 us ramps 0) | ss_hot, 1 us ramp | met | 12.57 (ss_cold 8.59, F54) |
-| iq | ≤ 90 uA | 79.44 uA (the ATEST copy's 10 uA steered to VSS while the route is off, F23) | tt, 1.2 V, 27 C | met | 79.49 |
-| pd_current | ≤ 200 nA | 150.6 nA | ff_hot, 125 C | met | 151.6 |
+| iout_range | 6.5 to 14 uA | 9.14 to 11.00 uA | least at ss_hot, -40 C, 1.32 V | met | 9.14 to 11.00 |
+| line_reg | ≤ 2 % | 1.28 % worst (tt 0.42, ss_cold 0.08, ff_hot 1.26) | ss_hot | met | 1.28 |
+| mismatch_sigma | ≤ 5 % | 3.29 % | tt, 30 samples | met | 3.29 |
+| startup | ≤ 20 us | 12.62 us worst (1 us ramps: tt 6.40, ss_cold 12.32, ff_hot 7.01; 100 us ramps 0) | ss_hot, 1 us ramp | met | 12.66 |
+| iq | ≤ 90 uA | 79.44 uA (the ATEST copy's 10 uA steered to VSS while the route is off, F23) | tt, 1.2 V, 27 C | met | 79.44 |
+| pd_current | ≤ 200 nA | 150.6 nA | ff_hot, 125 C | met | 150.6 |
 | test_copy | ≤ 3 % | 0.17 % worst | ff_hot, ATEST 0.7 V | met | 0.17 |
-| test_copy_mismatch | ≤ 3 % every sample | 0.61 % worst | tt, 30 samples, ATEST 0.7 V | met | 0.60 |
-| top_function | 0 mode errors | 0 (the load of 10 from 00 moves IOUT by 0.050 to 0.137 %, F53) | every corner | met | 0 (0.023 to 0.062 %) |
-| loop_pm | ≥ 45 deg | 65.3 deg worst (tt 72.8, ss_cold 78.9, ff_hot 79.8) | ss_hot | met | 64.8 |
-| model_match | ≤ 3 % | 2.11 % worst (tt 0.91, ss_cold 0.85, ff_hot 1.17) | ss_hot, 20 us after a restart | met | 2.32 (windows of 30 us, F52) |
+| test_copy_mismatch | ≤ 3 % every sample | 0.61 % worst | tt, 30 samples, ATEST 0.7 V | met | 0.61 |
+| top_function | 0 mode errors | 0 | every corner | met | 0 |
+| loop_pm | ≥ 45 deg | 65.4 deg worst (tt 72.9, ss_cold 78.9, ff_hot 79.8) | ss_hot | met | 65.3 |
+| model_match | ≤ 3 % | 1.40 % worst (tt 0.46, ss_cold 0.47, ff_hot 1.07) | ss_hot, 20 us after a restart | met | 2.11 |
 | tmode_bench | 0 failed checks | 0 | once | met | 0 |
 | tmode_reset | 0 unknown outputs | 0 | once | met | 0 |
 | flow_violations | 0 | 0 (routing, antenna, the platform's KLayout DRC without whole-chip density) | once | met | 0 |
 | flow_slack | ≥ 0 ns | 0.120 ns (fast hold; setup 9.64 ns at slow) | slow and fast, 5 % derate | met | 0.120 |
-| psrr_1meg (stretch) | ≥ 40 dB | 30.40 dB worst (tt 32.91, ss_cold 32.23, ss_hot 31.70); least from 1 kHz to 10 MHz 8.00 dB (ss_cold, 89 kHz) | ff_hot | not met (pending; seven attempts in doc/attempts/psrr_1meg.md) | 31.37 |
+| psrr_1meg (stretch) | ≥ 40 dB | 30.40 dB worst (tt 32.90, ss_cold 32.19, ss_hot 31.71) | ff_hot | not met (pending; seven attempts in doc/attempts/psrr_1meg.md) | 30.40 |
+
+The macro, same run (signoff/dowref_macro.toml, the whole analog extracted flat, 328
+devices, 5000 fF of wiring, 404.0 x 274.0 um): macro_iout 9.14 to 11.00 uA at the four
+corners, -40, 27 and 125 C, 1.14 and 1.32 V, least at ss_hot, -40 C, 1.32 V. At each of
+its 24 points it lies within 0.026 % of iout_range at the same point (the same at -40 and
+27 C; 0.021 to 0.026 % higher at 125 C), against the 1 % that the macro's issue allows.
 
 Each cell's own configuration, same run: the cell extracted and the other five schematic
 (dowref_amp's: all six extracted, as its row asks), at the four corners.
@@ -169,39 +176,43 @@ Each cell's own configuration, same run: the cell extracted and the other five s
 |---|---|---|---|---|---|---|
 | dowref_core.toml | core_iout | 6.5 to 14 uA | 9.19 to 10.43 uA | 0, 156 devices | 771 fF | 208.6 x 142.6 um |
 | dowref_bias.toml | bias_iout | 6.5 to 14 uA | 9.19 to 10.43 uA | 0, 14 devices | 447 fF | 95.1 x 69.3 um |
-| dowref_amp.toml | amp_loop_pm | ≥ 45 deg | 65.3 deg worst (ss_hot) | 0, 10 devices | 80 fF | 39.5 x 26.4 um |
-| dowref_start.toml | start_startup | ≤ 20 us | 12.19 us worst (ss_hot, 1 us ramp) | 0, 14 devices | 44 fF | 32.1 x 16.8 um |
+| dowref_amp.toml | amp_loop_pm | ≥ 45 deg | 65.4 deg worst (ss_hot) | 0, 10 devices | 80 fF | 39.5 x 26.4 um |
+| dowref_start.toml | start_startup | ≤ 20 us | 12.15 us worst (ss_hot, 1 us ramp) | 0, 14 devices | 44 fF | 32.1 x 16.8 um |
 | dowref_out.toml | out_test_copy | ≤ 3 % | 0.17 % worst (ff_hot, ATEST 0.7 V) | 0, 92 devices | 3115 fF | 156.6 x 204.8 um |
 | dowref_ctl.toml | ctl_top_function | 0 | 0 | 0, 42 devices | 71 fF | 47.0 x 16.6 um |
 
 Faults, same run: C1 (dowref_amp's PG pull-up on FSB, in its schematic and its layout
-script) caught by pd_current, 1149.7 nA; C2 (dowref_out's PO diode 264u instead of 240u,
-in both) caught by model_match, 10.6 to 12.3 % at the four corners; D1 (the controller's
+script) caught by pd_current, 1150.0 nA; C2 (dowref_out's PO diode 264u instead of 240u,
+in both) caught by model_match, 10.2 to 11.5 % at the four corners; D1 (the controller's
 reset synchroniser one stage short) caught by tmode_bench, 12 failed checks; L1 (the
-pair's gate bars on VB2) caught by LVS.
+pair's gate bars on VB2) caught by LVS; V1 (the LEF's IOUT pin on Metal4) caught by the
+lef check; W1 (the shifters moved 20 um in the macro, the wiring estimate not written
+again) caught by the rebuilt check.
 
 The output block's bypass, same run (psrr, 1 us ramp): it opens at 22.7 us at tt, 23.8
-at ss_cold, 29.8 at ss_hot and 28.2 at ff_hot; the filter's time constant is 2.7, 2.0,
-7.7 and 5.7 us; PF follows AVDD's ripple at 1 MHz within -57.2 dB at ss_cold (PO -38.2
-dB, VCP -39.9 dB), and VCP within -34.0 dB at tt and -34.5 dB at ff_hot (the drawn block's
-couplings on VCP were not analysed). The peak of IOUT over its final value (startup and
-top): 1.0064 at most (tt, 1 us ramp; 1.0006 with the core alone extracted). With the route
-off, ATEST passes 6.4 nA at most (tcopy, pin at 0.4 V).
+at ss_cold, 29.7 at ss_hot and 28.2 at ff_hot; the filter's time constant is 2.7, 2.0,
+7.7 and 5.7 us; PF follows AVDD's ripple at 1 MHz within -57.1 dB at ss_cold, and VCP
+within -34.0 dB at tt and -34.5 dB at ff_hot (the drawn block's couplings on VCP were not
+analysed). On the macro's own extraction the rejection at 1 MHz reads 17.9 dB at tt with
+signoff's extraction, which gives PF's shorted NMOS dummy PF's Metal1 area as a junction to
+VSS, and 32.87 dB with that one junction at its drawn size (F55; Figure 6 draws both at
+the four corners).
 
-Recorded, not gated, and not rerun with the six cells extracted (doc/corners.md, doc/mc.md,
-doc/dvfs.md, with their runs, all with the core alone extracted): every row met at the
+Recorded, not gated, and not rerun since the output block was drawn (doc/corners.md,
+doc/mc.md, with their runs, all with the core alone extracted): every row met at the
 fifteen crossed corners of `make corners` (at b4f8976, the design of 70efe2f; line_reg
 1.56 % worst at fs_cold_wcs, loop_pm 59.6 deg at ff_cold_hi); the start-up outside the
 row's two ramps at the locked corners, against the 12 us design target: every ramp and dip
 within the 20 us bound, ramps of 3 to 30 us up to 19.21 us (ss_hot, 10 us ramp), dips of
 AVDD to 0.3, 0.5 and 0.6 V for 20 us up to 19.63 us (ss_hot, 0.6 V); `make mc` (at
 b4f8976): Iout sigma/mean 3.55 % over 100 samples at tt, the test copy 0.64 % worst at tt
-and ff_hot; DVFS steps on the model. Each file names the commit it was made at;
-doc/design_review.rst (Y2, Y3) quotes more of their figures.
+and ff_hot. DVFS steps on the model against the transistors: doc/dvfs.md (make model at
+8c33637). Each file names the commit it was made at; doc/design_review.rst (Y2, Y3)
+quotes more of their figures.
 
 ## Measured margins at tt
 
-Run: the tt runs of iout and iq in the CI run of f44c0b8 above, read from their logs.
+Run: the tt runs of iout and iq in the CI run of 1be44c8 above, read from their logs.
 IOUT at 0.55 V.
 
 | margin | -40 C, 1.14 V | 27 C, 1.14 V | 27 C, 1.32 V | 125 C, 1.14 V |
