@@ -7,7 +7,6 @@ A net between cells gets the macro's capacitance on it less what the cells' own 
 put on the ports that it joins: a part to AVDD of 1 fF or more stays on AVDD, the rest goes
 to VSS.
 """
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
