@@ -31,8 +31,11 @@ meas tran i0b avg i(Vio) from=75u to=85u
 let drift = abs(i0 - i0b) / abs(i0)
 let last = length(time) - 1
 let byd = v(x1.xout_byd)[last]
-if (i0 < 1e-6) or (drift > 0.002) or (byd > 0.5)
-  echo "loop dead, bypass shut or not settled: i0 = $&i0, drift $&drift (no figure)"
+* windows as in benches/psrr.sp: a later opening than 35 us gives no figure
+let topen_us = vecmax(time * (v(x1.xout_byd) gt 0.5)) * 1e6
+echo "bypass_open_us = $&topen_us"
+if (i0 < 1e-6) or (drift > 0.002) or (byd > 0.5) or (topen_us > 35)
+  echo "loop dead, bypass shut or late, or not settled: i0 = $&i0, drift $&drift (no figure)"
 else
   let g = v(x1.pg)[last]
   alterparam g_pg = $&g

@@ -408,9 +408,10 @@ def sections(roots):
 
 
 def supply_term(fit, gamma, i_op):
-    """The model's supply term at the corner: the fitted relative response less its static
-    slope, plus GAMMA's, as sections of DC gain 1 that AVDD passes before GAMMA, and the
-    feedthrough as a capacitance from AVDD into IOUT."""
+    """The model's supply term at the corner: the fitted relative response with its static
+    slope set to GAMMA's (main takes GAMMA from the same fit, so the two agree), as sections
+    of DC gain 1 that AVDD passes before GAMMA, and the feedthrough as a capacitance from
+    AVDD into IOUT."""
     q = gamma * VDD / (1 + gamma * (VDD - 1.2))          # the model's static relative slope
     if abs(gamma) < 1e-3:
         raise Failed(f"GAMMA {gamma * 100:.3f} %/V: the supply term's sections can't ride on a static slope near zero")
@@ -622,7 +623,7 @@ def main():
     # one opening for every cause: the timer and its resets are the same
     params["T_OPEN"] = float(np.mean(list(opens.values())))
 
-    # the supply term: the fit of the whole circuit's response, its static slope made GAMMA's
+    # the supply term: the fit of the whole circuit's response
     supply_fit, error = vector_fit(f_ac, h_ac, SUPPLY_POLES)
     fit_rms, fit_max = float(np.sqrt((error ** 2).mean())), float(error.max())
     poles, zeros = roots_of(supply_fit)

@@ -1,8 +1,7 @@
 `timescale 1ns / 1ps
 
-// The macro behind its stub's ports (build/views/dowref.v, analog/dowref.spice's order):
-// the supplies as voltages, IOUT and ATEST as the currents they source, over dowref_rnm.
-// A die's netlist that simulates it declares the nets on its first five ports real.
+// a die's netlist that simulates this in place of the stub declares the nets on its first
+// five ports real
 module dowref #(
     parameter real TEMP_C    = 27.0,   // C, the die's
     // the DVDD sense's trips, blk_ctl at tt, AVDD 1.2 V (doc/corners.md)

@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// The macro's model placed as a die's netlist places the stub, at 27 and 125 C: IOUT near
-// 10 uA, zero in power-down and forced start, ATEST a copy when routed, and normal mode
-// whatever the mode pins hold while DVDD is absent or low.
 module dowref_tb;
 
     real  avdd = 0.0, dvdd = 0.0, vss = 0.0;
