@@ -67,7 +67,7 @@ def main():
     add("IOUT mismatch, sigma/mean", ("", number(whole["mismatch_sigma"][0][1] * 100), ""), "%",
         "tt, 30 seeded samples, untrimmed", ext)
     add("Start-up to within 5 %", span(whole["startup"], "tt tramp=1u"), "us",
-        "from AVDD passing 1.14 V, ramps of 1 and 100 us, four corners, DVDD at 0; typ tt 1 us ramp", ext)
+        "from AVDD passing 1.14 V, ramps from 0 V of 1 and 100 us, four corners, DVDD at 0; typ tt 1 us ramp", ext)
     add("Quiescent current", ("", number(whole["iq"][0][1]), ""), "uA",
         "tt, 1.2 V, 27 C, less IOUT and ATEST", ext)
     add("Power-down current (AVDD)", ("", "", number(whole["pd_current"][0][1])), "nA", "ff, 1.32 V, 125 C", ext)
@@ -110,7 +110,8 @@ def main():
         "pin at 0.4 and 0.7 V, four corners, worst", ext)
     sag = printed("top", "iout_sag_10_pct")
     add("IOUT deviation while route is loaded", ("", number(sag["tt"]), number(max(sag.values()))), "%",
-        f"load of 10 from 00 with IOUT delivered, largest deviation; {corners(sag)}", ext)
+        f"load of 10 from 00 with IOUT delivered, largest deviation at the top deck's time steps of up to 20 ns; "
+        f"a glitch of a few ns at the switch's edge, under 1 % in hand runs, is left out; {corners(sag)}", ext)
     glitch = {}
     for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
         wave = folder / "dowref/spec/model" / corner / "check_restarts/wave.txt"

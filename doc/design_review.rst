@@ -234,11 +234,13 @@ design target, not a row, with its figures).
      - partly (F36, F37, F42, F44, F45): the start-up's sink in thick oxide (on the first
        output block the worst ramp went from 17.4 to 16.5 us and the worst dip from 20.2
        to 16.9 us); on the second design both timers reset in a dip of AVDD from a held
-       copy of its level (F42). Every ramp and dip within 20 us: ramps up to 19.21 us
-       (ss_hot, 10 us ramp), dips up to 19.63 us (ss_hot, 0.6 V; 0.5 V went from 25.6 to
-       16.9 us). X10's 12 us is missed at ss_hot and ff_hot for 3 to 30 us ramps (and
-       12.57 us for ss_hot's 1 us ramp) and for 7 of the 12 dips: the loop's own climb
-       (F37), whose remedy, a slew boost in the amplifier, is not built
+       copy of its level (F42). Ramps up to 19.21 us (ss_hot, 10 us ramp), dips to 0.3,
+       0.5 and 0.6 V up to 19.63 us (ss_hot, 0.6 V; 0.5 V went from 25.6 to 16.9 us); dips
+       to 0.7 and 0.8 V for 20 us, which do not trip the dip reset, return later than
+       20 us at ss_hot with the macro extracted (hand runs). X10's 12 us is missed at
+       ss_hot and ff_hot for 3 to 30 us ramps (and 12.57 us for ss_hot's 1 us ramp) and
+       for 7 of the 12 dips: the loop's own climb (F37), whose remedy, a slew boost in the
+       amplifier, is not built
    * - Y3
      - The mismatch record is three output blocks old
      - ``make mc`` with the test copy at tt and ff_hot
