@@ -110,8 +110,9 @@ def main():
         "pin at 0.4 and 0.7 V, four corners, worst", ext)
     sag = printed("top", "iout_sag_10_pct")
     add("IOUT deviation while route is loaded", ("", number(sag["tt"]), number(max(sag.values()))), "%",
-        f"load of 10 from 00 with IOUT delivered, largest deviation at the top deck's time steps of up to 20 ns; "
-        f"a glitch of a few ns at the switch's edge, under 1 % in hand runs, is left out; {corners(sag)}", ext)
+        "load of 10 from 00 with IOUT delivered, largest deviation at the top deck's time steps of up to 20 ns; "
+        "a glitch of a few ns at the switch's edge, under 1 % in hand runs on the design of 5deb7e6, is left out; "
+        f"{corners(sag)}", ext)
     glitch = {}
     for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
         wave = folder / "dowref/spec/model" / corner / "check_restarts/wave.txt"

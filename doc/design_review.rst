@@ -237,10 +237,10 @@ design target, not a row, with its figures).
        copy of its level (F42). Ramps up to 19.21 us (ss_hot, 10 us ramp), dips to 0.3,
        0.5 and 0.6 V up to 19.63 us (ss_hot, 0.6 V; 0.5 V went from 25.6 to 16.9 us); dips
        to 0.7 and 0.8 V for 20 us, which do not trip the dip reset, return later than
-       20 us at ss_hot with the macro extracted (hand runs). X10's 12 us is missed at
-       ss_hot and ff_hot for 3 to 30 us ramps (and 12.57 us for ss_hot's 1 us ramp) and
-       for 7 of the 12 dips: the loop's own climb (F37), whose remedy, a slew boost in the
-       amplifier, is not built
+       20 us at ss_hot with the macro extracted (hand runs on the design of 5deb7e6).
+       X10's 12 us is missed at ss_hot and ff_hot for 3 to 30 us ramps (and 12.57 us for
+       ss_hot's 1 us ramp) and for 7 of the 12 dips: the loop's own climb (F37), whose
+       remedy, a slew boost in the amplifier, is not built
    * - Y3
      - The mismatch record is three output blocks old
      - ``make mc`` with the test copy at tt and ff_hot

@@ -205,11 +205,11 @@ fifteen crossed corners of `make corners` (at b4f8976, the design of 70efe2f; li
 row's two ramps at the locked corners, against the 12 us design target: ramps of 3 to
 30 us up to 19.21 us (ss_hot, 10 us ramp), dips of AVDD to 0.3, 0.5 and 0.6 V for 20 us up
 to 19.63 us (ss_hot, 0.6 V); dips to 0.7 and 0.8 V for 20 us, which do not trip the dip
-reset, return later than 20 us at ss_hot with the macro extracted (hand runs); `make mc`
-(at b4f8976): Iout sigma/mean 3.55 % over 100 samples at tt, the test copy 0.64 % worst at
-tt and ff_hot. DVFS steps on the model against the transistors: doc/dvfs.md (make model at
-8c33637). Each file names the commit it was made at; doc/design_review.rst (Y2, Y3) quotes
-more of their figures.
+reset, return later than 20 us at ss_hot with the macro extracted (hand runs on the design
+of 5deb7e6); `make mc` (at b4f8976): Iout sigma/mean 3.55 % over 100 samples at tt, the
+test copy 0.64 % worst at tt and ff_hot. DVFS steps on the model against the transistors:
+doc/dvfs.md (make model at 8c33637). Each file names the commit it was made at;
+doc/design_review.rst (Y2, Y3) quotes more of their figures.
 
 ## Measured margins at tt
 

@@ -126,7 +126,7 @@ four sign-off corners and the listed conditions; typ is tt.
 | Mode errors, dowref_ctl's own configuration | 0 | 0 | 0 |  | signoff/dowref_ctl.toml, four corners; typ tt | extraction, clean-clone CI of commit 1be44c8 |
 | Supply rejection, least from 1 kHz to 10 MHz | 8 | | | dB | ff_hot 13.4 at 10000 kHz; ss_cold 8 at 89.1 kHz; ss_hot 13.5 at 10000 kHz; tt 10.4 at 70.8 kHz (Figure 6) | extraction, clean-clone CI of commit 1be44c8 |
 | ATEST current, route off |  |  | 6.36 | nA | pin at 0.4 and 0.7 V, four corners, worst | extraction, clean-clone CI of commit 1be44c8 |
-| IOUT deviation while route is loaded |  | 0.0722 | 0.128 | % | load of 10 from 00 with IOUT delivered, largest deviation at the top deck's time steps of up to 20 ns; a glitch of a few ns at the switch's edge, under 1 % in hand runs, is left out; ff_hot 0.128; ss_hot 0.0427; ss_cold 0.0434; tt 0.0722 | extraction, clean-clone CI of commit 1be44c8 |
+| IOUT deviation while route is loaded |  | 0.0722 | 0.128 | % | load of 10 from 00 with IOUT delivered, largest deviation at the top deck's time steps of up to 20 ns; a glitch of a few ns at the switch's edge, under 1 % in hand runs on the design of 5deb7e6, is left out; ff_hot 0.128; ss_hot 0.0427; ss_cold 0.0434; tt 0.0722 | extraction, clean-clone CI of commit 1be44c8 |
 | IOUT peak entering power-down, over IOUT | 1 | 1 | 1.01 |  | the model bench's restart at 50 us, transistors (Figure 2) | extraction, clean-clone CI of commit 1be44c8 |
 | Start-up, model / transistors | | | | us | 1 us ramp: tt 1.500 / 6.432; ss_cold 1.500 / 12.319; ss_hot 8.300 / 12.631; ff_hot 1.481 / 7.083 | model against extraction, clean-clone CI of commit 1be44c8 |
 <!-- characteristics: end -->
@@ -147,7 +147,7 @@ Notes, from the same run unless named:
   1.14 V.
 - The start-up figure does not cover a dip of AVDD below 1.14 V: after a dip to 0.7 or
   0.8 V for 20 us, which does not trip the dip reset, IOUT takes longer than 20 us to
-  return at ss_hot (hand runs with the macro extracted).
+  return at ss_hot (hand runs on the design of 5deb7e6, the macro extracted).
 
 Recorded, not gated: the crossed corners (`make corners`, doc/corners.md) and the
 mismatch samples at every corner with the split by block (`make mc`, doc/mc.md).
